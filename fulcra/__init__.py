@@ -1,0 +1,1 @@
+"""FULCRA measurement package: ngspice runner, trim, TC, settling and design tables."""

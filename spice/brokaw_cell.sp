@@ -1,0 +1,81 @@
+* brokaw_cell: amplifier-free Brokaw core, driver and bias leg
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb
+
+* bipolar pair
+* Self-heating is off: a unit dissipates under 1 uW, and the thermal node
+* stalls the operating point in the cold.
+XQ1 c1 vbg e1 vss npn13G2 Nx=1 selft=0
+XQ2a c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2b c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2c c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2d c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2e c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2f c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2g c2 vbg e2 vss npn13G2 Nx=1 selft=0
+XQ2h c2 vbg e2 vss npn13G2 Nx=1 selft=0
+
+* ring dummies on Q1 collector
+* Seven units give Q1's collector the same junction area as Q2's eight, so the
+* collector-substrate leakage stays balanced when hot.
+XD1 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD2 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD3 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD4 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD5 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD6 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+XD7 c1 vbg vbg vss npn13G2 Nx=1 selft=0
+
+* ring dummies on ground
+XD8 vss vss vss vss npn13G2 Nx=1 selft=0
+XD9 vss vss vss vss npn13G2 Nx=1 selft=0
+XD10 vss vss vss vss npn13G2 Nx=1 selft=0
+XD11 vss vss vss vss npn13G2 Nx=1 selft=0
+XD12 vss vss vss vss npn13G2 Nx=1 selft=0
+XD13 vss vss vss vss npn13G2 Nx=1 selft=0
+XD14 vss vss vss vss npn13G2 Nx=1 selft=0
+XD15 vss vss vss vss npn13G2 Nx=1 selft=0
+XD16 vss vss vss vss npn13G2 Nx=1 selft=0
+
+* collector cascodes
+XMN1 x1 vcn c1 vss sg13_hv_nmos w=4u l=1u ng=1 $ matched to MN5 so that c1 sits at VREF
+XMN2 y vcn c2 vss sg13_hv_nmos w=4u l=1u ng=1
+
+* core mirror
+XMP1 a1 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ 20 um2 for 0.5 mV threshold sigma
+XMP2 x1 vcp a1 vdd sg13_hv_pmos w=4u l=1u ng=1 $ weak inversion, small saturation voltage
+XMP3 a2 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMP4 y vcp a2 vdd sg13_hv_pmos w=4u l=1u ng=1
+
+* driver
+XMP10a vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ five 1 uA units, VSG 0.65 V at ff_hot
+XMP10b vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMP10c vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMP10d vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+
+* Miller compensation
+XCC y zc cap_cmim w=14u l=14u $ 0.3 pF for about 1 MHz loop bandwidth
+XRZ zc vref vss rppd w=1u l=80u b=0 $ 21 kohm puts the zero in the left half-plane
+
+* bias leg
+XMP11 kickb y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
+XMNB kickb kickb vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMNB1 vbp kickb vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMNB2 vcp kickb vss vss sg13_hv_nmos w=2u l=4u ng=1
+
+* VBP replica
+XMPB1 pb vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPB2 vbp vcp pb vdd sg13_hv_pmos w=4u l=1u ng=1
+
+* VCP with wide-swing offset
+* The resistor drop sets the LV mirror VSD to about 0.2 V at 1 uA.
+XRC vdd pc vss rhigh w=0.5u l=72u b=0
+XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1
+
+* cascode gate bias
+XMPN1 pn vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPN2 vcn vcp pn vdd sg13_hv_pmos w=4u l=1u ng=1
+XMN5 vcn vcn vref vss sg13_hv_nmos w=4u l=1u ng=1
+* same size and source level as MN1, so VCB of Q1 is VREF - VBG
+
+.ends brokaw_cell
