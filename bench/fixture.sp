@@ -1,6 +1,7 @@
 * fixture: FULCRA in its application load, used by every bench
+* The loop benches use fixture_core, which brings both loop-break pairs out.
 
-.subckt fixture sup vref iout params: r2code=16 r4code=8 range=0
+.subckt fixture_core sup vref vsns vr4 vfb iout params: r2code=16 r4code=8 range=0 edge=0
 
 * trim code bits
 .param b2_0={floor(r2code/1)-2*floor(r2code/2)}
@@ -14,37 +15,43 @@
 .param b4_3={floor(r4code/8)-2*floor(r4code/16)}
 
 * supply and pin drivers
-* Pins hold their levels in an operating point, and in a transient they rise
-* 1 us into the run with 10 ns edges.
+* With edge=1 the pins rise 1 us into a transient with 10 ns edges, and with
+* edge=0 they hold their levels from the start, which the operating point by
+* transient needs.
 Rsupply sup vdd 10
-Vr2_0 drive_r2_0 0 DC {b2_0*vdd_logic} PWL(0 0 1u 0 1.01u {b2_0*vdd_logic})
+Vr2_0 drive_r2_0 0 PWL(0 {b2_0*vdd_logic*(1-edge)} 1u {b2_0*vdd_logic*(1-edge)} 1.01u {b2_0*vdd_logic})
 Rr2_0 drive_r2_0 r2_trim0 1k
-Vr2_1 drive_r2_1 0 DC {b2_1*vdd_logic} PWL(0 0 1u 0 1.01u {b2_1*vdd_logic})
+Vr2_1 drive_r2_1 0 PWL(0 {b2_1*vdd_logic*(1-edge)} 1u {b2_1*vdd_logic*(1-edge)} 1.01u {b2_1*vdd_logic})
 Rr2_1 drive_r2_1 r2_trim1 1k
-Vr2_2 drive_r2_2 0 DC {b2_2*vdd_logic} PWL(0 0 1u 0 1.01u {b2_2*vdd_logic})
+Vr2_2 drive_r2_2 0 PWL(0 {b2_2*vdd_logic*(1-edge)} 1u {b2_2*vdd_logic*(1-edge)} 1.01u {b2_2*vdd_logic})
 Rr2_2 drive_r2_2 r2_trim2 1k
-Vr2_3 drive_r2_3 0 DC {b2_3*vdd_logic} PWL(0 0 1u 0 1.01u {b2_3*vdd_logic})
+Vr2_3 drive_r2_3 0 PWL(0 {b2_3*vdd_logic*(1-edge)} 1u {b2_3*vdd_logic*(1-edge)} 1.01u {b2_3*vdd_logic})
 Rr2_3 drive_r2_3 r2_trim3 1k
-Vr2_4 drive_r2_4 0 DC {b2_4*vdd_logic} PWL(0 0 1u 0 1.01u {b2_4*vdd_logic})
+Vr2_4 drive_r2_4 0 PWL(0 {b2_4*vdd_logic*(1-edge)} 1u {b2_4*vdd_logic*(1-edge)} 1.01u {b2_4*vdd_logic})
 Rr2_4 drive_r2_4 r2_trim4 1k
-Vr4_0 drive_r4_0 0 DC {b4_0*vdd_logic} PWL(0 0 1u 0 1.01u {b4_0*vdd_logic})
+Vr4_0 drive_r4_0 0 PWL(0 {b4_0*vdd_logic*(1-edge)} 1u {b4_0*vdd_logic*(1-edge)} 1.01u {b4_0*vdd_logic})
 Rr4_0 drive_r4_0 r4_trim0 1k
-Vr4_1 drive_r4_1 0 DC {b4_1*vdd_logic} PWL(0 0 1u 0 1.01u {b4_1*vdd_logic})
+Vr4_1 drive_r4_1 0 PWL(0 {b4_1*vdd_logic*(1-edge)} 1u {b4_1*vdd_logic*(1-edge)} 1.01u {b4_1*vdd_logic})
 Rr4_1 drive_r4_1 r4_trim1 1k
-Vr4_2 drive_r4_2 0 DC {b4_2*vdd_logic} PWL(0 0 1u 0 1.01u {b4_2*vdd_logic})
+Vr4_2 drive_r4_2 0 PWL(0 {b4_2*vdd_logic*(1-edge)} 1u {b4_2*vdd_logic*(1-edge)} 1.01u {b4_2*vdd_logic})
 Rr4_2 drive_r4_2 r4_trim2 1k
-Vr4_3 drive_r4_3 0 DC {b4_3*vdd_logic} PWL(0 0 1u 0 1.01u {b4_3*vdd_logic})
+Vr4_3 drive_r4_3 0 PWL(0 {b4_3*vdd_logic*(1-edge)} 1u {b4_3*vdd_logic*(1-edge)} 1.01u {b4_3*vdd_logic})
 Rr4_3 drive_r4_3 r4_trim3 1k
-Vrange drive_range 0 DC {range*vdd_logic} PWL(0 0 1u 0 1.01u {range*vdd_logic})
+Vrange drive_range 0 PWL(0 {range*vdd_logic*(1-edge)} 1u {range*vdd_logic*(1-edge)} 1.01u {range*vdd_logic})
 Rrange drive_range rng 1k
 
 * product
-Xfulcra vdd 0 vref iout rng r2_trim0 r2_trim1 r2_trim2 r2_trim3 r2_trim4
-+ r4_trim0 r4_trim1 r4_trim2 r4_trim3 fulcra
+Xcore vdd 0 vref vsns vr4 vfb iout rng r2_trim0 r2_trim1 r2_trim2 r2_trim3 r2_trim4
++ r4_trim0 r4_trim1 r4_trim2 r4_trim3 fulcra_core
 
 * loads
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF
 XMcomparator 0 vref 0 0 sg13_hv_nmos w=2u l=1u ng=1 $ comparator input gate
 Vmeter iout sink 0
 XMsink sink sink 0 0 sg13_hv_nmos w=1.5u l=8u ng=1 $ 1.2 V at 2 uA, 1.7 V at 10 uA
+.ends fixture_core
+
+* product top in the same load, both loops closed
+.subckt fixture sup vref iout params: r2code=16 r4code=8 range=0 edge=0
+Xbench sup vref vref vr4 vr4 iout fixture_core r2code={r2code} r4code={r4code} range={range} edge={edge}
 .ends fixture

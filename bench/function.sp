@@ -3,31 +3,31 @@
 .include bench/fixture.sp
 
 Vsupply sup 0 PWL(0 0 10u {vdd})
-Xfix sup vref iout fixture r2code=16 r4code=8 range=0
+Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
 .option method=gear reltol=1e-4
 .control
-save v(vref) v(iout) i(vsupply) i(v.xfix.vmeter) v(xfix.vdd)
-+ v(xfix.xfulcra.xcore.vbg) v(xfix.xfulcra.xcore.e1) v(xfix.xfulcra.xcore.e2)
-+ v(xfix.xfulcra.xcore.xcell.c1) v(xfix.xfulcra.xcore.xcell.c2) v(xfix.xfulcra.xcore.xcell.y)
-+ v(xfix.xfulcra.xcore.xcell.a1) v(xfix.xfulcra.xcore.xcell.a2)
-+ v(xfix.xfulcra.xcore.xcell.pb) v(xfix.xfulcra.xcore.xcell.pn) v(xfix.xfulcra.xcore.xstartup.ps)
+save v(vref) v(iout) i(vsupply) i(v.xfix.xbench.vmeter) v(xfix.xbench.vdd)
++ v(xfix.xbench.xcore.vbg) v(xfix.xbench.xcore.e1) v(xfix.xbench.xcore.e2)
++ v(xfix.xbench.xcore.xcell.c1) v(xfix.xbench.xcore.xcell.c2) v(xfix.xbench.xcore.xcell.y)
++ v(xfix.xbench.xcore.xcell.a1) v(xfix.xbench.xcore.xcell.a2)
++ v(xfix.xbench.xcore.xcell.pb) v(xfix.xbench.xcore.xcell.pn) v(xfix.xbench.xcore.xstartup.ps)
 tran 0.1u 300u uic
 
 * settled state
 let last = length(time) - 1
-let vdd_in = v(xfix.vdd)[last]
-let vbg = v(xfix.xfulcra.xcore.vbg)[last]
-let e1 = v(xfix.xfulcra.xcore.e1)[last]
-let e2 = v(xfix.xfulcra.xcore.e2)[last]
-let c1 = v(xfix.xfulcra.xcore.xcell.c1)[last]
-let c2 = v(xfix.xfulcra.xcore.xcell.c2)[last]
-let y = v(xfix.xfulcra.xcore.xcell.y)[last]
-let a2 = v(xfix.xfulcra.xcore.xcell.a2)[last]
+let vdd_in = v(xfix.xbench.vdd)[last]
+let vbg = v(xfix.xbench.xcore.vbg)[last]
+let e1 = v(xfix.xbench.xcore.e1)[last]
+let e2 = v(xfix.xbench.xcore.e2)[last]
+let c1 = v(xfix.xbench.xcore.xcell.c1)[last]
+let c2 = v(xfix.xbench.xcore.xcell.c2)[last]
+let y = v(xfix.xbench.xcore.xcell.y)[last]
+let a2 = v(xfix.xbench.xcore.xcell.a2)[last]
 
 * main figures
 let vref_v = v(vref)[last]
-let iout_ua = i(v.xfix.vmeter)[last] * 1e6
+let iout_ua = i(v.xfix.xbench.vmeter)[last] * 1e6
 let iout_pin_v = v(iout)[last]
 let supply_ua = -i(vsupply)[last] * 1e6
 print vref_v iout_ua iout_pin_v supply_ua
@@ -45,11 +45,11 @@ let y_high_margin_v = a2 - y
 print y_low_margin_v y_high_margin_v
 
 * LV device VSD
-let mp1_vsd_v = vdd_in - v(xfix.xfulcra.xcore.xcell.a1)[last]
+let mp1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.a1)[last]
 let mp3_vsd_v = vdd_in - a2
-let mpb1_vsd_v = vdd_in - v(xfix.xfulcra.xcore.xcell.pb)[last]
-let mpn1_vsd_v = vdd_in - v(xfix.xfulcra.xcore.xcell.pn)[last]
-let ms1_vsd_v = vdd_in - v(xfix.xfulcra.xcore.xstartup.ps)[last]
+let mpb1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pb)[last]
+let mpn1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pn)[last]
+let ms1_vsd_v = vdd_in - v(xfix.xbench.xcore.xstartup.ps)[last]
 print mp1_vsd_v mp3_vsd_v mpb1_vsd_v mpn1_vsd_v ms1_vsd_v
 .endc
 .end

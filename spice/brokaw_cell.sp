@@ -54,8 +54,8 @@ XMP10d vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 
 * Miller compensation
-XCC y zc cap_cmim w=14u l=14u $ 0.3 pF for about 1 MHz loop bandwidth
-XRZ zc vref vss rppd w=1u l=80u b=0 $ 21 kohm puts the zero in the left half-plane
+XCC y zc cap_cmim w=17.3u l=17.3u $ 0.45 pF, 57 deg at typ
+XRZ zc vref vss rppd w=1u l=150u b=0 $ 39 kohm puts the zero in the left half-plane
 
 * bias leg
 XMP11 kickb y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
@@ -68,8 +68,9 @@ XMPB1 pb vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 XMPB2 vbp vcp pb vdd sg13_hv_pmos w=4u l=1u ng=1
 
 * VCP with wide-swing offset
-* The resistor drop sets the LV mirror VSD to about 0.2 V at 1 uA.
-XRC vdd pc vss rhigh w=0.5u l=72u b=0
+* The resistor drop sets the LV mirror VSD to about 0.3 V at 1 uA, which keeps
+* the LV pair saturated and the Y node at high impedance.
+XRC vdd pc vss rhigh w=0.5u l=110u b=0 $ 300 kohm
 XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1
 
 * cascode gate bias
