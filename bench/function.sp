@@ -5,7 +5,6 @@
 Vsupply sup 0 PWL(0 0 10u {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
-.option method=gear reltol=1e-4
 .control
 save v(vref) v(iout) i(vsupply) i(v.xfix.xbench.vmeter) v(xfix.xbench.vdd)
 + v(xfix.xbench.xcore.vbg) v(xfix.xbench.xcore.e1) v(xfix.xbench.xcore.e2)

@@ -1,13 +1,23 @@
-"""Decks for the command benches, run on the netlist that the sign-off hands over."""
+"""Decks for the command benches, run on the netlist that the sign-off hands over.
+
+Every figure comes from a transient that powers FULCRA up from zero: a plain
+Newton solve lands on the unstable states between off and on that every
+bandgap has. A trim search steps the pins through all codes of one trim in
+the same transient (the fixture's sweep), one code each slot, and reads the
+average of the last 2 us of each slot.
+"""
 import os
 from pathlib import Path
 
 from .ngspice import NgspiceError, figures, run
 
-# Every operating point comes from a transient: the plain Newton solve lands on
-# the unstable states between off and on that every bandgap has.
-OPERATING_POINT = "optran 0 0 0 100n 300u 0"
-GOOD_VREF = (1.0, 1.4)
+SLOT = 20e-6          # one code, settles in under 10 us at typ
+START = 100e-6        # power-up before the first step
+WINDOW = 2e-6         # averaging window at the end of a slot
+EARLY = 6e-6          # second window, this far before the end
+SETTLED_V = 0.2e-3    # VREF change between the two windows
+SETTLED_REL = 2e-3    # IOUT relative change between the two windows
+GOOD_VREF = (0.9, 1.5)
 KICK_RELEASED_V = 0.2
 KICK_NODE = "xfix.xbench.xcore.xstartup.kick"
 IOUT_METER = "v.xfix.xbench.vmeter"
@@ -28,7 +38,8 @@ def environment() -> dict:
     }
 
 
-def deck(env: dict, title: str, control: list) -> str:
+def deck(env: dict, title: str, supply: str, fixture: str, control: list) -> str:
+    """A deck with the sign-off's header and netlist, FULCRA in its fixture."""
     root = env["root"]
     lines = [
         f"* {title}",
@@ -36,12 +47,9 @@ def deck(env: dict, title: str, control: list) -> str:
         f".include {env['netlist']}",
         f".include {root / 'spice' / 'fulcra.sp'}",
         f".include {root / 'bench' / 'fixture.sp'}",
-        ".param r2code=16 r4code=8 range=0",
-        "Vsupply sup 0 {vdd}",
-        "Xfix sup vref iout fixture r2code={r2code} r4code={r4code} range={range} edge=0",
-        ".option method=gear reltol=1e-4",
+        f"Vsupply sup 0 {supply}",
+        f"Xfix sup vref iout fixture {fixture}",
         ".control",
-        OPERATING_POINT,
         *control,
         ".endc",
         ".end",
@@ -49,30 +57,60 @@ def deck(env: dict, title: str, control: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def point(tag: str, settings: list) -> list:
-    """Control lines for one operating point, echoing VREF, IOUT and the kick."""
-    return [
-        *settings,
-        "reset",
-        "op",
-        f'echo "vref_{tag} = $&v(vref)"',
-        f'echo "iout_{tag} = $&i({IOUT_METER})"',
-        f'echo "kick_{tag} = $&v({KICK_NODE})"',
+def slot_ends(count: int, start: float = START, slot: float = SLOT) -> list:
+    """End time of each code's slot in a sweep."""
+    return [start + (n + 1) * slot for n in range(count)]
+
+
+def sample(tag: str, end: float) -> list:
+    """Control lines that print VREF, IOUT and the kick over the window ending at end."""
+    late = f"from={end - WINDOW:.9g} to={end:.9g}"
+    early = f"from={end - EARLY - WINDOW:.9g} to={end - EARLY:.9g}"
+    lines = [
+        f"meas tran vref_{tag} avg v(vref) {late}",
+        f"meas tran early_vref_{tag} avg v(vref) {early}",
+        f"meas tran iout_{tag} avg i({IOUT_METER}) {late}",
+        f"meas tran early_iout_{tag} avg i({IOUT_METER}) {early}",
+        f"meas tran kick_{tag} max v({KICK_NODE}) {late}",
     ]
+    for name in ("vref", "early_vref", "iout", "early_iout", "kick"):
+        lines.append(f'echo "{name}_{tag} = $&{name}_{tag}"')
+    return lines
 
 
 def results(log: str, tags: list) -> dict:
-    """VREF and IOUT for each tag, after checking that each point is the good state."""
-    values = figures(log, required=[f"{kind}_{tag}" for tag in tags for kind in ("vref", "iout", "kick")])
+    """VREF and IOUT for each tag, after checking that each sample is the good, settled state."""
+    kinds = ("vref", "early_vref", "iout", "early_iout", "kick")
+    values = figures(log, required=[f"{kind}_{tag}" for tag in tags for kind in kinds])
     out = {}
     for tag in tags:
-        vref, kick = values[f"vref_{tag}"], values[f"kick_{tag}"]
+        vref, kick, iout = values[f"vref_{tag}"], values[f"kick_{tag}"], values[f"iout_{tag}"]
         if not GOOD_VREF[0] <= vref <= GOOD_VREF[1] or kick > KICK_RELEASED_V:
-            raise NgspiceError(f"point {tag}: VREF {vref:.4f} V with the kick at {kick:.3f} V is not the good state")
-        out[tag] = (vref, values[f"iout_{tag}"])
+            raise NgspiceError(f"sample {tag}: VREF {vref:.4f} V with the kick at {kick:.3f} V is not the good state")
+        drift = abs(vref - values[f"early_vref_{tag}"])
+        if drift > SETTLED_V:
+            raise NgspiceError(f"sample {tag}: VREF still moving, {drift * 1e3:.3f} mV in {EARLY * 1e6:.0f} us")
+        if iout <= 0 or abs(iout - values[f"early_iout_{tag}"]) > SETTLED_REL * iout:
+            raise NgspiceError(f"sample {tag}: IOUT {iout:.4g} A not settled or not flowing")
+        out[tag] = (vref, iout)
     return out
 
 
-def simulate(env: dict, name: str, title: str, control: list, tags: list) -> dict:
-    log = run(deck(env, title, control), env["folder"] / name, name=name)
+def simulate(env: dict, name: str, text: str, tags: list) -> dict:
+    log = run(text, env["folder"] / name, name=name)
     return results(log, tags)
+
+
+POWER_UP = "PWL(0 0 10u {vdd})"
+
+
+def sweep(env: dict, name: str, fixture: str, states: int = 32) -> dict:
+    """VREF and IOUT of each state of one trim sweep at 27 C, by state number."""
+    ends = slot_ends(states)
+    control = ["option temp=27", f"tran 0.1u {ends[-1]:.9g} uic"]
+    tags = [f"s{n}" for n in range(states)]
+    for tag, end in zip(tags, ends):
+        control += sample(tag, end)
+    params = f"{fixture} edge=0 slot={SLOT:.9g} start={START:.9g}"
+    found = simulate(env, name, deck(env, f"FULCRA {name} trim sweep", POWER_UP, params, control), tags)
+    return {n: found[f"s{n}"] for n in range(states)}

@@ -1,0 +1,88 @@
+"""VREF over temperature and supply after trim at 27 C, for one corner or sample.
+
+Two ngspice runs on the same netlist, so one mismatch sample: the R2 trim
+sweep at 27 C, then one power-up transient per temperature with the trimmed
+code, stepping the supply 3.3, 3.0 and 3.6 V. The second run's 27 C value at
+the corner's supply must repeat the sweep's, which shows that both runs saw
+the same sample.
+
+The run fails if the trimmed 27 C VREF is more than 5 mV from 1.200 V: a
+sample that the R2 range cannot reach must not pass on its spread alone.
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from fulcra.bench import deck, environment, results, sample, sweep  # noqa: E402
+from fulcra.ngspice import NgspiceError, run  # noqa: E402
+from fulcra.tc import box_tc_ppm, spread_mv  # noqa: E402
+from fulcra.trim import nearest_code  # noqa: E402
+
+VREF_TARGET = 1.200
+TRIM_LIMIT_MV = 5.0
+REPEAT_MV = 0.3
+TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+# supply steps: end of each hold and its level
+HOLDS = [(100e-6, 3.3), (140e-6, 3.0), (180e-6, 3.6)]
+SUPPLY = "PWL(0 0 10u 3.3 100u 3.3 105u 3.0 140u 3.0 145u 3.6 180u 3.6)"
+
+
+def trim(env) -> tuple:
+    states = sweep(env, "r2", "r2code=0 r4code=8 range=0 sweep=1")
+    vref = {code: states[code][0] for code in range(32)}
+    code = nearest_code(vref, VREF_TARGET)
+    return code, vref
+
+
+def temperatures(env, code: int) -> dict:
+    """VREF by (temperature, supply) at one R2 code."""
+    control, tags = [], {}
+    for i, temp in enumerate(TEMPS):
+        control += [f"option temp={temp}", f"tran 0.1u {HOLDS[-1][0]:.9g} uic"]
+        for j, (end, vdd) in enumerate(HOLDS):
+            tag = f"t{i}_v{j}"
+            tags[tag] = (temp, vdd)
+            control += sample(tag, end)
+    text = deck(env, "FULCRA VREF over temperature and supply", SUPPLY,
+                f"r2code={code} r4code=8 range=0 edge=0", control)
+    log = run(text, env["folder"] / "temperature", name="temperature")
+    found = results(log, list(tags))
+    return {tags[tag]: found[tag][0] for tag in tags}
+
+
+def main() -> int:
+    try:
+        env = environment()
+        code, swept = trim(env)
+        vref = temperatures(env, code)
+        corner_vdd = min((v for _, v in HOLDS), key=lambda v: abs(v - env["vdd"]))
+        if abs(corner_vdd - env["vdd"]) > 1e-6:
+            raise NgspiceError(f"corner supply {env['vdd']} V is not one of the stepped levels")
+        trimmed = vref[(27, corner_vdd)]
+        if abs(trimmed - swept[code]) * 1e3 > REPEAT_MV:
+            raise NgspiceError(f"27 C VREF {trimmed:.5f} V does not repeat the sweep's {swept[code]:.5f} V")
+        at_corner = [vref[(t, corner_vdd)] for t in TEMPS]
+        tc = box_tc_ppm(TEMPS, at_corner, VREF_TARGET)
+        spread = spread_mv(list(vref.values()), trimmed)
+        line = max(abs(vref[(t, 3.6)] - vref[(t, 3.0)]) for t in TEMPS) * 1e3
+    except (NgspiceError, ValueError) as exc:
+        print(f"tc: {exc}", file=sys.stderr)
+        return 1
+    error = abs(trimmed - VREF_TARGET) * 1e3
+    print(f"r2_code = {code}")
+    print(f"vref_mid_v = {swept[16]:.6f}")
+    print(f"vref_trimmed_v = {trimmed:.6f}")
+    print(f"trim_error_mv = {error:.4f}")
+    print(f"tc_ppm = {tc:.4f}")
+    print(f"spread_mv = {spread:.4f}")
+    print(f"line_mv = {line:.4f}")
+    if error > TRIM_LIMIT_MV:
+        print(f"tc: trimmed VREF {trimmed:.5f} V at code {code} is {error:.1f} mV from 1.200 V,"
+              " beyond the R2 range", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
