@@ -9,14 +9,18 @@ from fulcra.ngspice import NgspiceError, figures, wrdata  # noqa: E402
 from fulcra.settling import SettlingError, check_reference, settle_time  # noqa: E402
 
 GOOD_LOW, GOOD_HIGH = 1.1, 1.3
+KICK_RELEASED_V = 0.01
 
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         log = (folder / "run.log").read_text()
-        reference = figures(log, required=["vref_good_v"])["vref_good_v"]
+        found = figures(log, required=["vref_good_v", "kick_good_v"])
+        reference = found["vref_good_v"]
         check_reference(reference, GOOD_LOW, GOOD_HIGH)
+        if found["kick_good_v"] > KICK_RELEASED_V:
+            raise SettlingError(f"reference point has the kick at {found['kick_good_v']:.3f} V, not released")
         record = wrdata(folder / "startup_vref.txt")
         seconds = settle_time(record["time"], record["v(vref)"], reference, tolerance=0.01, start=0.0)
     except (OSError, NgspiceError, SettlingError) as exc:

@@ -18,7 +18,8 @@ EARLY = 6e-6          # second window, this far before the end
 SETTLED_V = 0.2e-3    # VREF change between the two windows
 SETTLED_REL = 2e-3    # IOUT relative change between the two windows
 GOOD_VREF = (0.9, 1.5)
-KICK_RELEASED_V = 0.2
+KICK_RELEASED_V = 0.01   # the kick rests near 0 V in the good state; a half-on
+                         # start-up at 0.18 V marks the low state found at -40 C
 KICK_NODE = "xfix.xbench.xcore.xstartup.kick"
 IOUT_METER = "v.xfix.xbench.vmeter"
 
