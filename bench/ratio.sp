@@ -1,45 +1,48 @@
-* FULCRA range ratio: IOUT high over IOUT low across temperature
+* FULCRA range ratio: IOUT high over IOUT low from -40 to 125 C
 .include spice/fulcra.sp
 .include bench/fixture.sp
 
-.param range=0
-Vsupply sup 0 {vdd}
-Xfix sup vref iout fixture r2code=16 r4code=8 range={range} edge=0
+* RNG low until 140 us, then high (the fixture's sweep, two states)
+Vsupply sup 0 PWL(0 0 10u {vdd})
+Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=0 sweep=2 slot=40u start=100u
 
 .control
-optran 0 0 0 100n 300u 0
-let temps = vector(12) * 15 - 40
-let low = vector(12)
-let high = vector(12)
-let vref_low = vector(12)
-let k = 0
+save v(vref) i(v.xfix.xbench.vmeter) v(xfix.xbench.xcore.xstartup.kick)
+let worst = 0
+let bad = 0
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
-  alterparam range=0
-  reset
-  op
-  let low[k] = i(v.xfix.xbench.vmeter)
-  let vref_low[k] = v(vref)
-  alterparam range=1
-  reset
-  op
-  let high[k] = i(v.xfix.xbench.vmeter)
-  let k = k + 1
+  tran 0.1u 180u uic
+  meas tran low avg i(v.xfix.xbench.vmeter) from=138u to=140u
+  meas tran high avg i(v.xfix.xbench.vmeter) from=178u to=180u
+  meas tran vref_level avg v(vref) from=138u to=140u
+  meas tran kick max v(xfix.xbench.xcore.xstartup.kick) from=138u to=180u
+  let error = abs(high / low / 5 - 1) * 100
+  echo "at $t C: low $&low A, high $&high A, ratio error $&error %"
+  if error > const.worst
+    let const.worst = error
+  end
+
+  * good state only
+  if vref_level < 1.1
+    let const.bad = const.bad + 1
+  end
+  if vref_level > 1.3
+    let const.bad = const.bad + 1
+  end
+  if kick > 0.01
+    let const.bad = const.bad + 1
+  end
 end
 
 * figures
-let ratio = high / low
-let ratio_error = abs(ratio / 5 - 1) * 100
-let ratio_error_pct = maximum(ratio_error)
-let vref_lowest_v = minimum(vref_low)
-let vref_highest_v = maximum(vref_low)
-print vref_lowest_v vref_highest_v
-
-* A ratio from a state outside the good VREF window is no result.
-if vref_lowest_v > 1.1
-  if vref_highest_v < 1.3
-    print ratio_error_pct
-  end
+* The ratio is printed only if every temperature reached the good state.
+setplot const
+let bad_states = bad
+print bad_states
+if bad_states = 0
+  let ratio_error_pct = worst
+  print ratio_error_pct
 end
 .endc
 .end
