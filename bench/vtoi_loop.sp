@@ -20,7 +20,10 @@ Iprobe 0 vfb DC 0 AC 0
 
 .control
 * operating point near the good state
+* A failed Newton solve falls back to a transient of its own, 600 us long
+* with 50 ns steps, which the ff_hot point needs.
 let good = 1
+optran 0 0 0 50n 600u 0
 op
 let vref_op_v = v(vref)
 let kick_op_v = v(xfix.xcore.xstartup.kick)

@@ -54,8 +54,8 @@ XMP10d vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 
 * Miller compensation
-XCC y zc cap_cmim w=17.3u l=17.3u $ 0.45 pF, 57 deg at typ
-XRZ zc vref vss rppd w=1u l=150u b=0 $ 39 kohm puts the zero in the left half-plane
+XCC y zc cap_cmim w=19.2u l=19.2u $ 0.55 pF, 50 deg at ff_hot
+XRZ zc vref vss rppd w=1u l=310u b=0 $ 80 kohm puts the zero in the left half-plane
 
 * bias leg
 XMP11 kickb y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
@@ -69,9 +69,15 @@ XMPB2 vbp vcp pb vdd sg13_hv_pmos w=4u l=1u ng=1
 
 * VCP with wide-swing offset
 * The resistor drop sets the LV mirror VSD to about 0.3 V at 1 uA, which keeps
-* the LV pair saturated and the Y node at high impedance.
-XRC vdd pc vss rhigh w=0.5u l=110u b=0 $ 300 kohm
+* the LV pair saturated and the Y node at high impedance. It is rppd like the
+* divider that sets the leg current, so the drop holds over corners and
+* temperature. With rhigh it fell to 0.17 V at ff_hot.
+XRC vdd pc vss rppd w=0.5u l=705u b=0 $ 300 kohm
 XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1
+
+* bias decoupling
+XCVCP vdd vcp cap_cmim w=25.8u l=25.8u $ 1 pF, holds the 300 kohm node in the loop band
+XCVBP vdd vbp cap_cmim w=25.8u l=25.8u $ 1 pF, as XCVCP
 
 * cascode gate bias
 XMPN1 pn vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1
