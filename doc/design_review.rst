@@ -29,8 +29,10 @@ README.
      - With MP10 near 1 uA, PSRR of 40 dB at 10 kHz and 45 degrees of
        phase margin cannot both hold.
      - serious
-     - MP10 at five 1 uA units, Miller cap with a nulling resistor, bias leg
-       for VBP. PSRR is still short (36.8 dB at typ), see the pending list.
+     - MP10 at five 1 uA units, Miller cap (0.55 pF) with an 80 kohm nulling
+       resistor, bias leg for VBP and VCP, decoupled to VDD. The phase margin
+       holds (49.9 degrees at ff_hot), PSRR does not (32.5 dB at ss_cold), and
+       indirect compensation is still to be built. Listed as pending.
      - brokaw_stability and psrr at every corner
    * - R3
      - A kick on VBG alone leaves the collector cascodes unbiased at
@@ -47,9 +49,12 @@ README.
      - The Y-side mirror pair has no headroom budget and can leave
        saturation at the temperature ends.
      - moderate
-     - Wide-swing cascode bias (LV VSD near 0.3 V), MP10 units sized for
-       VSG of at least 0.5 V at ff_hot.
-     - function bench margins at each corner
+     - Wide-swing cascode bias, MP10 units sized for VSG of at least 0.5 V
+       at ff_hot. The offset resistor is rppd, so the LV VSD stays at 0.28
+       to 0.31 V at the three corners (rhigh let it fall to 0.17 V at
+       ff_hot).
+     - function bench margins (printed at typ in the sign-off run, and run
+       by hand at ss_cold and ff_hot)
    * - R6
      - A 50 um2 output unit in weak inversion gives about 2.2% ratio sigma.
      - moderate
@@ -76,16 +81,16 @@ README.
        reference is outside 1.1 to 1.3 V, if its kick is not released, or if
        VREF never reaches the band. The trim and TC sweeps also reject any
        sample whose kick is not released.
-     - startup at every corner and both temperatures (settle 10.2 to
-       12.6 us)
+     - startup at every corner and both temperatures (settle 10.3 to
+       10.6 us)
    * - C2
      - No row saw a mismatch sample that the R2 range cannot bring to
        1.200 V. vref_spread measures from the trimmed value, wherever it is.
      - moderate
      - The TC bench trims each sample and fails the run if the trimmed
-       27 C VREF is more than 5 mV from 1.200 V. Measured over 30 samples at
-       typ, untrimmed VREF has a sigma of 26.8 mV. Four sigma (107 mV) plus
-       the corner shift at mid-code (ss_cold +6.4 mV) needs 113 mV of
-       downward range, and the range gives 113 mV, so it holds with no
-       margin left.
-     - tc bench, 30 samples (trim error at most 3.9 mV)
+       27 C VREF is more than 5 mV from 1.200 V. The range check does not
+       hold yet. Over 30 samples at typ, untrimmed VREF has a sigma of
+       26.6 mV and a mean 8.8 mV above nominal. Four sigma, the mean shift
+       and ss_cold (+6.4 mV) need about 121 mV below mid-code, and the range
+       gives 113 mV. Listed as pending.
+     - tc bench, 30 samples (trim error at most 3.5 mV)

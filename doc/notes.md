@@ -19,9 +19,21 @@ Each entry is a failure met while building the first cut, with its cause and the
 | 1 | Miller 0.3 pF, 21 kohm zero | 27.6 deg | 40.6 dB |
 | 2 | Miller 0.3 pF, LV VSD 0.3 V | 39 deg | 40.5 dB |
 | 3 | Miller 0.6 pF | 51 deg | 34 dB |
-| kept | Miller 0.45 pF, 39 kohm zero | 57.3 deg | 36.8 dB |
 
-Indirect compensation (a cap from VREF into the C2 cascode node) hung the operating point and was not finished. The supply reaches VREF through MP10's VSG above the loop's dominant pole, so PSRR follows UGF over 10 kHz, and the Miller cap trades it against phase margin. The psrr row stays pending with 36.8 dB until indirect compensation is built.
+Indirect compensation (a cap from VREF into the C2 cascode node) hung the operating point and was not finished. The supply reaches VREF through MP10's VSG above the loop's dominant pole, so PSRR follows UGF over 10 kHz, and the Miller cap trades it against phase margin. The psrr row stays pending until indirect compensation is built.
+
+**Brokaw loop at ff_hot.** With rhigh in the VCP offset the LV mirror VSD fell to 0.17 V at ff_hot, because rhigh loses 22% at 125 C while the leg current follows rppd. The Y node then lost gain, and the loop showed 5.4 degrees (Tian's probe) and rang for several cycles after a 0.5 uA step on VREF. The steps we took, each measured with the loop bench at the three corners:
+
+| step | change | phase margin ff_hot / typ / ss_cold | PSRR 10 kHz (worst) |
+|---|---|---|---|
+| start | rhigh offset, Miller 0.45 pF, 39 kohm | 5.4 / 57.0 / 64.4 deg | 35.5 dB |
+| 1 | offset resistor in rppd (VSD 0.28 to 0.31 V) | 37.8 / 57.1 / 67.8 deg | 35.0 dB |
+| 2 | nulling resistor 80 kohm, 1 pF from VDD to VBP and to VCP | 43.8 / 62.7 / 70.4 deg | 35.0 dB |
+| 3 | Miller 0.55 pF | 49.9 / 70.4 / 87.5 deg | 32.5 dB |
+
+Step 3 is kept. A 0.5 uA step on VREF at ff_hot now settles without undershoot. A Miller cap of 0.50 pF gave -43 degrees at ff_hot from a crossing far below the others, so the loop gain at ff_hot has more than one 0 dB crossing and its figure should be watched when the compensation changes.
+
+**R2 range with mismatch.** Over 30 samples at typ the untrimmed VREF has a sigma of 26.6 mV and a mean 8.8 mV above the nominal 1.1996 V. The range reaches 113 mV below mid-code, while 4 sigma plus the mean shift plus ss_cold (+6.4 mV) needs about 121 mV, so a 4-sigma high sample at ss_cold would trim to about 8 mV high. No sample of the 30 came near (the highest needed 57 mV). Not fixed yet.
 
 **R4 range at the resistor corners.** The R4 search picks code 0 at ff_hot (IOUT 0.6% low) and code 14 at ss_cold, so the 16 codes only just span the rppd corners. The rows pass, but a mismatch sample at ff_hot can fall off the end of the range. Not fixed yet.
 
@@ -41,4 +53,6 @@ Indirect compensation (a cap from VREF into the C2 cascode node) hung the operat
 
 **Start-up reference.** The start-up bench needs VREF of the good state at the same corner as its reference. The transient operating point (`optran`) gave 1.017 V at typ and -40 C, with the start-up half on (its kick at 0.18 V), a plain `op` failed at four of six corner and temperature pairs, and node sets broke the `uic` transient because ngspice applies them there too. The reference is now a second power-up in which the bench pushes 2 uA into VBG and KICKB for 20 us, so it reaches the good state whether or not the start-up circuit works. The sweeps of the trim and TC benches also reject a sample whose kick is above 10 mV, which the half-on state is.
 
-**Supply steps in the cold.** A power-up with a supply edge of 1 ns or 100 ns at typ and -40 C did not finish 300 us of simulation in 300 s. A 1 us edge and the 10 us ramp both start cleanly. The specification's ramp is 10 us, and faster edges were not followed further.
+**AC operating point.** The AC benches first used the transient operating point with the supply switched on at once, which gave VREF near 1.02 V at typ and -40 C, and near 0 V at ff_hot with the rppd offset. Node sets from the powered state at the three corners (VDD-relative where the node follows VDD) now steer the Newton solve, and ngspice's transient fallback runs 600 us with 50 ns steps. Setting every external node to its value at the end of a power-up transient did not converge at ff_hot, because the devices' internal nodes cannot take node sets. Each AC bench prints its figures only if VREF lies within 1.1 to 1.3 V and the kick is released.
+
+**Supply steps in the cold.** A power-up with a supply edge of 1 ns or 100 ns at typ and -40 C did not finish 300 us of simulation in 300 s. A 1 us edge and the 10 us ramp both start cleanly, and so does a 1 ms ramp at ff_hot and 125 C, where the transient operating point had found VREF near 0 V. The specification's ramp is 10 us, and faster edges were not followed further.
