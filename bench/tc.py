@@ -14,25 +14,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.bench import deck, environment, results, sample, sweep  # noqa: E402
+from fulcra.bench import VREF_TARGET, deck, environment, results, sample, search_r2  # noqa: E402
 from fulcra.ngspice import NgspiceError, run  # noqa: E402
 from fulcra.tc import box_tc_ppm, spread_mv  # noqa: E402
-from fulcra.trim import nearest_code  # noqa: E402
 
-VREF_TARGET = 1.200
 TRIM_LIMIT_MV = 5.0
 REPEAT_MV = 0.3
 TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 # supply steps: end of each hold and its level
 HOLDS = [(100e-6, 3.3), (140e-6, 3.0), (180e-6, 3.6)]
 SUPPLY = "PWL(0 0 10u 3.3 100u 3.3 105u 3.0 140u 3.0 145u 3.6 180u 3.6)"
-
-
-def trim(env) -> tuple:
-    states = sweep(env, "r2", "r2code=0 r4code=8 range=0 sweep=1")
-    vref = {code: states[code][0] for code in range(32)}
-    code = nearest_code(vref, VREF_TARGET)
-    return code, vref
 
 
 def temperatures(env, code: int) -> dict:
@@ -54,7 +45,7 @@ def temperatures(env, code: int) -> dict:
 def main() -> int:
     try:
         env = environment()
-        code, swept = trim(env)
+        code, swept = search_r2(env)
         vref = temperatures(env, code)
         corner_vdd = min((v for _, v in HOLDS), key=lambda v: abs(v - env["vdd"]))
         if abs(corner_vdd - env["vdd"]) > 1e-6:

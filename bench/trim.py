@@ -8,20 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.bench import environment, sweep  # noqa: E402
+from fulcra.bench import VREF_TARGET, environment, search_r2, sweep  # noqa: E402
 from fulcra.ngspice import NgspiceError  # noqa: E402
-from fulcra.trim import minimax_code, nearest_code  # noqa: E402
+from fulcra.trim import minimax_code  # noqa: E402
 
-VREF_TARGET = 1.200
 IOUT_LOW = 2e-6
 IOUT_HIGH = 10e-6
-
-
-def search_r2(env) -> tuple:
-    states = sweep(env, "r2", "r2code=0 r4code=8 range=0 sweep=1")
-    vref = {code: states[code][0] for code in range(32)}
-    code = nearest_code(vref, VREF_TARGET)
-    return code, vref
 
 
 def search_r4(env, r2_code: int) -> dict:

@@ -10,6 +10,7 @@ import os
 from pathlib import Path
 
 from .ngspice import NgspiceError, figures, run
+from .trim import nearest_code
 
 SLOT = 20e-6          # one code, settles in under 10 us at typ
 START = 100e-6        # power-up before the first step
@@ -18,6 +19,7 @@ EARLY = 6e-6          # second window, this far before the end
 SETTLED_V = 0.2e-3    # VREF change between the two windows
 SETTLED_REL = 2e-3    # IOUT relative change between the two windows
 GOOD_VREF = (0.9, 1.5)
+VREF_TARGET = 1.200
 KICK_RELEASED_V = 0.01   # the kick rests near 0 V in the good state; a half-on
                          # start-up at 0.18 V marks the low state found at -40 C
 KICK_NODE = "xfix.xbench.xcore.xstartup.kick"
@@ -115,3 +117,10 @@ def sweep(env: dict, name: str, fixture: str, states: int = 32) -> dict:
     params = f"{fixture} edge=0 slot={SLOT:.9g} start={START:.9g}"
     found = simulate(env, name, deck(env, f"FULCRA {name} trim sweep", POWER_UP, params, control), tags)
     return {n: found[f"s{n}"] for n in range(states)}
+
+
+def search_r2(env: dict) -> tuple:
+    """R2 code nearest 1.200 V at 27 C, and VREF of every code."""
+    states = sweep(env, "r2", "r2code=0 r4code=8 range=0 sweep=1")
+    vref = {code: states[code][0] for code in range(32)}
+    return nearest_code(vref, VREF_TARGET), vref
