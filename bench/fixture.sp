@@ -64,7 +64,7 @@ Xcore vdd 0 vref vsns vr4 vfb iout rng r2_trim0 r2_trim1 r2_trim2 r2_trim3 r2_tr
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF
 XMcomparator 0 vref 0 0 sg13_hv_nmos w=2u l=1u ng=1 $ comparator input gate
 Vmeter iout sink 0
-XMsink sink sink 0 0 sg13_hv_nmos w=1.5u l=8u ng=1 $ 1.2 V at 2 uA, 1.7 V at 10 uA
+XMsink sink sink 0 0 sg13_hv_nmos w=1.3u l=10u ng=1 $ 1.18 V at 2 uA and 1.86 V at 10 uA at typ, astride 1.5 V
 .ends fixture_core
 
 * product top in the same load, both loops closed

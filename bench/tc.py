@@ -36,7 +36,7 @@ def temperatures(env, code: int) -> dict:
             tags[tag] = (temp, vdd)
             control += sample(tag, end)
     text = deck(env, "FULCRA VREF over temperature and supply", SUPPLY,
-                f"r2code={code} r4code=8 range=0 edge=0", control)
+                f"r2code={code} r4code=8 range=0 edge=1", control)
     log = run(text, env["folder"] / "temperature", name="temperature")
     found = results(log, list(tags))
     return {tags[tag]: found[tag][0] for tag in tags}

@@ -39,7 +39,9 @@ README.
        ss_cold, so the core never starts.
      - serious
      - The start-up kicks VBG and KICKB and releases both from one sense.
-     - startup at every corner, -40 C and 125 C, from ``uic``
+     - startup at every corner, -40 C and 125 C, from ``uic``. The 10 us
+       ramp starts the core even with the kick devices removed, so this row
+       does not show the kick working; listed as pending.
    * - R4
      - Delta-VBE as VT ln 8 misses the model agreement row by up to 8.5 mV.
      - moderate

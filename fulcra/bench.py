@@ -110,11 +110,11 @@ POWER_UP = "PWL(0 0 10u {vdd})"
 def sweep(env: dict, name: str, fixture: str, states: int = 32) -> dict:
     """VREF and IOUT of each state of one trim sweep at 27 C, by state number."""
     ends = slot_ends(states)
-    control = ["option temp=27", f"tran 0.1u {ends[-1]:.9g} uic"]
+    control = ["option temp=27", f"tran 0.1u {ends[-1]:.9g} 0 50n uic"]
     tags = [f"s{n}" for n in range(states)]
     for tag, end in zip(tags, ends):
         control += sample(tag, end)
-    params = f"{fixture} edge=0 slot={SLOT:.9g} start={START:.9g}"
+    params = f"{fixture} edge=1 slot={SLOT:.9g} start={START:.9g}"
     found = simulate(env, name, deck(env, f"FULCRA {name} trim sweep", POWER_UP, params, control), tags)
     return {n: found[f"s{n}"] for n in range(states)}
 

@@ -54,7 +54,7 @@ XR1B seg1_1 seg0 vss rppd w=1u l=34.76u b=0 $ 9k unit
 XR0A seg0 vss vss rppd w=1u l=34.76u b=0 $ 9k unit
 
 * trim switches
-XSW3 seg3 r4_trim3 seg2 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ 121 ohm at ss_cold, minimum L leaks least when hot
+XSW3 seg3 r4_trim3 seg2 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ 121 ohm at ss_cold, minimum L for low on-resistance
 XSW2 seg2 r4_trim2 seg1 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as XSW3
 XSW1 seg1 r4_trim1 seg0 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as XSW3
 XSW0 seg0 r4_trim0 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as XSW3

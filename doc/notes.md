@@ -37,7 +37,9 @@ Step 3 is kept. A 0.5 uA step on VREF at ff_hot now settles without undershoot. 
 
 **R4 range at the resistor corners.** The R4 search picks code 0 at ff_hot (IOUT 0.6% low) and code 14 at ss_cold, so the 16 codes only just span the rppd corners. The rows pass, but a mismatch sample at ff_hot can fall off the end of the range. Not fixed yet.
 
-**Start-up sleep current.** The start-up's reference leg and sense draw about 0.75 uA in the powered state, against 0.3 uA in the current budget. The iq row passes (13.8 uA at typ) and the excess is not fixed yet.
+**Start-up sleep current.** The start-up's reference leg and sense drew about 0.75 uA in the powered state when the start-up was designed, against 0.3 uA in the current budget. That figure was not measured again after this session's bias changes. The iq row passes (13.8 uA at typ) and the excess is not fixed yet.
+
+**Start-up kick not exercised.** With both kick devices (XMK1, XMK2) deleted from a copy of the netlist, the core still reached its good state in the start-up bench's 10 us ramp at typ, ss_cold and ff_hot, at -40 C and 125 C. The ramp itself starts the core, so the startup row cannot show that the kick works. The transient operating point with the supply switched on at once found VREF near 0 V at ff_hot, so a zero state may exist where the kick is needed. A bench that starts from that state is still to be written.
 
 ## Simulation
 
@@ -54,5 +56,7 @@ Step 3 is kept. A 0.5 uA step on VREF at ff_hot now settles without undershoot. 
 **Start-up reference.** The start-up bench needs VREF of the good state at the same corner as its reference. The transient operating point (`optran`) gave 1.017 V at typ and -40 C, with the start-up half on (its kick at 0.18 V), a plain `op` failed at four of six corner and temperature pairs, and node sets broke the `uic` transient because ngspice applies them there too. The reference is now a second power-up in which the bench pushes 2 uA into VBG and KICKB for 20 us, so it reaches the good state whether or not the start-up circuit works. The sweeps of the trim and TC benches also reject a sample whose kick is above 10 mV, which the half-on state is.
 
 **AC operating point.** The AC benches first used the transient operating point with the supply switched on at once, which gave VREF near 1.02 V at typ and -40 C, and near 0 V at ff_hot with the rppd offset. Node sets from the powered state at the three corners (VDD-relative where the node follows VDD) now steer the Newton solve, and ngspice's transient fallback runs 600 us with 50 ns steps. Setting every external node to its value at the end of a power-up transient did not converge at ff_hot, because the devices' internal nodes cannot take node sets. Each AC bench prints its figures only if VREF lies within 1.1 to 1.3 V and the kick is released.
+
+**IOUT sink too low.** The fixture's diode (1.5u/8u) rested at 1.08 V at 2 uA, well under the 1.5 V the benches call for. It is now 1.3u/10u, at 1.18 V (2 uA) and 1.86 V (10 uA) at typ. With the higher sink the RNG edge in the R4 sweep stopped with "timestep too small" at 560 us. A 50 ns step limit in the sweeps and the ratio bench lets them pass.
 
 **Supply steps in the cold.** A power-up with a supply edge of 1 ns or 100 ns at typ and -40 C did not finish 300 us of simulation in 300 s. A 1 us edge and the 10 us ramp both start cleanly, and so does a 1 ms ramp at ff_hot and 125 C, where the transient operating point had found VREF near 0 V. The specification's ramp is 10 us, and faster edges were not followed further.
