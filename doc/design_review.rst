@@ -31,7 +31,7 @@ README.
      - serious
      - MP10 at five 1 uA units, Miller cap (0.55 pF) with an 80 kohm nulling
        resistor, bias leg for VBP and VCP, decoupled to VDD. The phase margin
-       holds (49.9 degrees at ff_hot), PSRR does not (32.5 dB at ss_cold), and
+       holds (50.0 degrees at ff_hot), PSRR does not (33.4 dB at ss_cold), and
        indirect compensation is still to be built. Listed as pending.
      - brokaw_stability and psrr at every corner
    * - R3

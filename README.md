@@ -16,7 +16,7 @@ The Brokaw loop has no op-amp. Q1 (one npn13G2 unit) and Q2 (eight units) carry 
 
 ## Results
 
-Run `signoff run signoff/fulcra.toml` on 2026-12-25, at commit 8239ca8. Every figure is from the schematic (no layout is drawn yet), with the kit's corner models and estimated wire loads. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run `signoff run signoff/fulcra.toml` on 2026-12-25, at commit a2c91fc. Every figure is from the schematic (no layout is drawn yet), with the kit's corner models and estimated wire loads. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -25,18 +25,18 @@ Run `signoff run signoff/fulcra.toml` on 2026-12-25, at commit 8239ca8. Every fi
 | vref_tc, box TC after trim | at most 60 ppm/C | 17.1 ppm/C | ff_hot | met (schematic, not the extracted core) |
 | vref_spread, with mismatch | at most 18 mV | 4.6 mV | typ sample 28 | met |
 | vref_tc_mismatch (stretch) | at most 60 ppm/C | 29.2 ppm/C | typ sample 1 | met |
-| psrr at 10 kHz | at least 40 dB | 32.5 dB | ss_cold | missed, pending |
-| psrr_stretch | at least 55 dB | 32.5 dB | ss_cold | missed (stretch) |
+| psrr at 10 kHz | at least 40 dB | 33.4 dB | ss_cold | missed, pending |
+| psrr_stretch | at least 55 dB | 33.4 dB | ss_cold | missed (stretch) |
 | iout_low after trim | at most 3% | 0.59% | ff_hot, 27 C | met |
 | iout_high after trim | at most 3% | 0.59% | ff_hot, 27 C | met |
 | iout_ratio, with mismatch | at most 2% | 0.55% | ss_cold sample 7 | met |
 | startup, settled to 1% | at most 500 us | 10.6 us | ff_hot, 125 C | met |
-| brokaw_stability | at least 45 deg | 49.9 deg | ff_hot | met |
+| brokaw_stability | at least 45 deg | 50.0 deg | ff_hot | met |
 | vtoi_stability | at least 45 deg | 81.6 deg | ff_hot | met |
 | iq | at most 20 uA | 13.8 uA | typ | met |
 | model_agreement | at most 2 mV | none | | no model yet, pending |
 
-The whole run took 461 s of wall time on this machine (8 cores). What is not met or not built is listed in `signoff/pending`, with its best figure and reason.
+The whole run took 774 s of wall time on this machine (8 cores). What is not met or not built is listed in `signoff/pending`, with its best figure and reason.
 
 ## Use
 

@@ -31,7 +31,7 @@ Indirect compensation (a cap from VREF into the C2 cascode node) hung the operat
 | 2 | nulling resistor 80 kohm, 1 pF from VDD to VBP and to VCP | 43.8 / 62.7 / 70.4 deg | 35.0 dB |
 | 3 | Miller 0.55 pF | 49.9 / 70.4 / 87.5 deg | 32.5 dB |
 
-Step 3 is kept. A 0.5 uA step on VREF at ff_hot now settles without undershoot. A Miller cap of 0.50 pF gave -43 degrees at ff_hot from a crossing far below the others, so the loop gain at ff_hot has more than one 0 dB crossing and its figure should be watched when the compensation changes.
+Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degrees at ff_hot and 33.4 dB at ss_cold. A 0.5 uA step on VREF at ff_hot now settles without undershoot. A Miller cap of 0.50 pF gave -43 degrees at ff_hot from a crossing far below the others, so the loop gain at ff_hot has more than one 0 dB crossing and its figure should be watched when the compensation changes.
 
 **R2 range with mismatch.** Over 30 samples at typ the untrimmed VREF has a sigma of 26.6 mV and a mean 8.8 mV above the nominal 1.1996 V. The range reaches 113 mV below mid-code, while 4 sigma plus the mean shift plus ss_cold (+6.4 mV) needs about 121 mV, so a 4-sigma high sample at ss_cold would trim to about 8 mV high. No sample of the 30 came near (the highest needed 57 mV). Not fixed yet.
 
