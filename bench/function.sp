@@ -10,7 +10,7 @@ save v(vref) v(iout) i(vsupply) i(v.xfix.xbench.vmeter) v(xfix.xbench.vdd)
 + v(xfix.xbench.xcore.vbg) v(xfix.xbench.xcore.e1) v(xfix.xbench.xcore.e2)
 + v(xfix.xbench.xcore.xcell.c1) v(xfix.xbench.xcore.xcell.c2) v(xfix.xbench.xcore.xcell.y)
 + v(xfix.xbench.xcore.xcell.a1) v(xfix.xbench.xcore.xcell.a2)
-+ v(xfix.xbench.xcore.xcell.pb) v(xfix.xbench.xcore.xcell.pn) v(xfix.xbench.xcore.xstartup.ps)
++ v(xfix.xbench.xcore.xcell.pb) v(xfix.xbench.xcore.xcell.pn) v(xfix.xbench.xcore.xcell.ps)
 tran 0.1u 300u uic
 
 * settled state
@@ -48,7 +48,7 @@ let mp1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.a1)[last]
 let mp3_vsd_v = vdd_in - a2
 let mpb1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pb)[last]
 let mpn1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pn)[last]
-let ms1_vsd_v = vdd_in - v(xfix.xbench.xcore.xstartup.ps)[last]
-print mp1_vsd_v mp3_vsd_v mpb1_vsd_v mpn1_vsd_v ms1_vsd_v
+let mps1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.ps)[last]
+print mp1_vsd_v mp3_vsd_v mpb1_vsd_v mpn1_vsd_v mps1_vsd_v
 .endc
 .end

@@ -1,27 +1,25 @@
 * FULCRA supply rejection: AC from VDD to VREF
 .include spice/fulcra.sp
 .include bench/fixture.sp
+.include bench/good_state.sp
 
 Vsupply sup 0 DC {vdd} AC 1
-Xfix sup vref iout fixture r2code=16 r4code=8 range=0
-
-* good state
-* Node sets from the powered state at the three corners steer the operating
-* point away from the unstable states between off and on. The figures below print only if it is the good state.
-.nodeset v(vref)=1.2 v(xfix.xbench.xcore.vbg)=1.045 v(xfix.xbench.xcore.kickb)=0.75 v(xfix.xbench.xcore.xstartup.kick)=0
-+ v(xfix.xbench.xcore.xcell.y)={vdd-0.75} v(xfix.xbench.xcore.xcell.x1)={vdd-0.7} v(xfix.xbench.xcore.vbp)={vdd-0.67}
-+ v(xfix.xbench.xcore.vcp)={vdd-1.15} v(xfix.xbench.xcore.xstartup.sense)={vdd-0.05}
+Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 .control
-* operating point near the good state
-* A failed Newton solve falls back to a transient of its own, 600 us long
-* with 50 ns steps, which the ff_hot point needs.
+* The flag lives in the const plot, so the AC plot can read it.
 let good = 1
-optran 0 0 0 50n 600u 0
+* operating point
+* Sweep the holding source, take the level where it carries no current, and
+* solve there. The figures print only if that is the good state and the
+* source carries under 10 nA, 0.3% of the driver current.
+dc vhold 1.05 1.35 1m
+meas dc vref_free_v when i(vhold)=0
+alter vhold dc = vref_free_v
 op
+let hold_na = i(vhold) * 1e9
 let vref_op_v = v(vref)
-let kick_op_v = v(xfix.xbench.xcore.xstartup.kick)
-print vref_op_v kick_op_v
+let kick_op_v = v(xfix.xcore.xstartup.kick)
 if vref_op_v < 1.1
   let const.good = 0
 end
@@ -31,15 +29,20 @@ end
 if kick_op_v > 0.01
   let const.good = 0
 end
+if abs(hold_na) > 10
+  let const.good = 0
+end
+print vref_op_v kick_op_v hold_na
 
-ac dec 20 10 100meg
+ac dec 20 10 10meg
 let rejection_db = -db(v(vref))
 meas ac rejection_10k find rejection_db at=10k
 meas ac rejection_1meg find rejection_db at=1meg
 if const.good = 1
   let psrr_10k_db = rejection_10k
   let psrr_1meg_db = rejection_1meg
-  print psrr_10k_db psrr_1meg_db
+  let psrr_worst_db = vecmin(rejection_db)
+  print psrr_10k_db psrr_1meg_db psrr_worst_db
 end
 .endc
 .end

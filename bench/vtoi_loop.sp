@@ -1,6 +1,7 @@
 * FULCRA V-to-I loop: phase margin with Tian's probe at the vr4/vfb pair
 .include spice/fulcra.sp
 .include bench/fixture.sp
+.include bench/good_state.sp
 
 Vsupply sup 0 {vdd}
 Xfix sup vref vref vr4 vfb iout fixture_core r2code=16 r4code=8 range=0
@@ -10,57 +11,51 @@ Xfix sup vref vref vr4 vfb iout fixture_core r2code=16 r4code=8 range=0
 Vprobe vfb vr4 DC 0 AC 1
 Iprobe 0 vfb DC 0 AC 0
 
-* good state
-* Node sets from the powered state at the three corners steer the operating
-* point away from the unstable states between off and on. The figures below print only if it is the good state.
-.nodeset v(vref)=1.2 v(xfix.xcore.vbg)=1.045 v(xfix.xcore.kickb)=0.75 v(xfix.xcore.xstartup.kick)=0
-+ v(xfix.xcore.xcell.y)={vdd-0.75} v(xfix.xcore.xcell.x1)={vdd-0.7} v(xfix.xcore.vbp)={vdd-0.67}
-+ v(xfix.xcore.vcp)={vdd-1.15} v(xfix.xcore.xstartup.sense)={vdd-0.05}
-+ v(vr4)=1.2 v(vfb)=1.2 v(xfix.xcore.xvtoi.gate)=1.8
-
 .control
-* operating point near the good state
-* A failed Newton solve falls back to a transient of its own, 600 us long
-* with 50 ns steps, which the ff_hot point needs.
-let good = 1
-optran 0 0 0 50n 600u 0
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+* Sweep the holding source, take the level where it carries no current, and
+* solve there. The figures print only if that is the good state and the
+* source carries under 10 nA, 0.3% of the driver current.
+dc vhold 1.05 1.35 1m
+meas dc vref_free_v when i(vhold)=0
+alter vhold dc = vref_free_v
 op
+let hold_na = i(vhold) * 1e9
 let vref_op_v = v(vref)
 let kick_op_v = v(xfix.xcore.xstartup.kick)
-print vref_op_v kick_op_v
+let good_state = 1
 if vref_op_v < 1.1
-  let const.good = 0
+  let good_state = 0
 end
 if vref_op_v > 1.3
-  let const.good = 0
+  let good_state = 0
 end
 if kick_op_v > 0.01
-  let const.good = 0
+  let good_state = 0
 end
+if abs(hold_na) > 10
+  let good_state = 0
+end
+print vref_op_v kick_op_v hold_na good_state
 
 * voltage injection
-ac dec 20 100 1g
+ac dec 20 0.01 1g
 let tv = -v(vr4)/v(vfb)
 
 * current injection
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac dec 20 100 1g
+ac dec 20 0.01 1g
 let ti = i(vprobe)/(1 - i(vprobe))
 
-* loop gain and margin
+* loop gain
+* The margin at every 0 dB crossing is taken by the post script.
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_hz when loop_db=0 fall=1
-meas ac phase_at_unity find loop_deg at=unity_hz
-* The continuous phase can start a turn off at DC, so the crossing phase is
-* folded into -360 to 0 degrees first.
-let phase_folded = phase_at_unity - 360 * ceil(phase_at_unity / 360)
-let phase_margin_deg = 180 + phase_folded
-let dc_gain_db = loop_db[0]
-if const.good = 1
-  print phase_margin_deg dc_gain_db
-end
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop.txt loop_re loop_im
 .endc
 .end

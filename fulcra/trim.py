@@ -54,3 +54,16 @@ def bits(code: int, width: int) -> list:
     if width < 1 or not 0 <= code < 2 ** width:
         raise ValueError(f"code {code} does not fit in {width} bits")
     return [(int(code) >> i) & 1 for i in range(int(width))]
+
+
+def reach(values: dict, target: float) -> tuple:
+    """How far the code table reaches above and below target, as (above, below)."""
+    if not values:
+        raise ValueError("empty code table")
+    for code, value in values.items():
+        _check_code(code)
+        if not math.isfinite(value):
+            raise ValueError(f"code {code}: value is not finite: {value!r}")
+    if not math.isfinite(target):
+        raise ValueError(f"target is not finite: {target!r}")
+    return max(values.values()) - target, target - min(values.values())

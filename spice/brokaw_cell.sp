@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb sense
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -37,31 +37,33 @@ XD15 vss vss vss vss npn13G2 Nx=1 selft=0 $ unit dummy
 XD16 vss vss vss vss npn13G2 Nx=1 selft=0 $ unit dummy
 
 * collector cascodes
-XMN1 x1 vcn c1 vss sg13_hv_nmos w=4u l=1u ng=1 $ matched to MN5 so that c1 sits at VREF
-XMN2 y vcn c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal to Q1's
+XMN1 x1 kickb c1 vss sg13_hv_nmos w=4u l=1u ng=1 $ matched to MN5 so that c1 sits at vs
+XMN2 y kickb c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal to Q1's
 
 * core mirror
 XMP1 a1 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ 20 um2 for 0.5 mV threshold sigma
 XMP2 x1 vcp a1 vdd sg13_hv_pmos w=4u l=1u ng=1 $ weak inversion, small saturation voltage
 XMP3 a2 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1
 XMP4 y vcp a2 vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
+XMPL y vbp vdd vdd sg13_lv_pmos w=0.5u l=100u ng=1 $ a fortieth of a bias unit, lifts Y out of the latch
 
 * driver
-XMP10a vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ five 1 uA units, VSG 0.65 V at ff_hot
+XMP10a vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ five 0.76 uA units into the 316 kohm divider
 XMP10b vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 XMP10c vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 XMP10d vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 
-* Miller compensation
-XCC y zc cap_cmim w=19.2u l=19.2u $ 0.55 pF, 50 deg at ff_hot
-XRZ zc vref vss rppd w=1u l=310u b=0 $ 80 kohm puts the zero in the left half-plane
+* indirect compensation
+* The loop current enters Y through MN2's source, so Y carries no capacitor
+* and MP10's gate follows VDD. Bottom plate on VREF, the node the load holds.
+XCC c2 vref cap_cmim w=25.8u l=25.8u $ 1 pF, 57 deg at typ with a 320 kHz crossing
 
 * bias leg
-XMP11 kickb y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
-XMNB kickb kickb vss vss sg13_hv_nmos w=2u l=4u ng=1 $ L 4u for matching with its two copies
-XMNB1 vbp kickb vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VBP
-XMNB2 vcp kickb vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VCP
+XMP11 nbias y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
+XMNB nbias nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ L 4u for matching with its two copies
+XMNB1 vbp nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VBP
+XMNB2 vcp nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VCP
 
 * VBP replica
 XMPB1 pb vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, so VBP copies the mirror
@@ -79,10 +81,22 @@ XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2, so its VSG cancels th
 XCVCP vdd vcp cap_cmim w=25.8u l=25.8u $ 1 pF, holds the 358 kohm node in the loop band
 XCVBP vdd vbp cap_cmim w=25.8u l=25.8u $ 1 pF, as XCVCP
 
+* start-up sense
+* A copy of Q1's current from the mirror's diode side, never from a leg that
+* the kick feeds.
+XMPS1 ps x1 vdd vdd sg13_lv_pmos w=1u l=10u ng=1 $ half of XMP1, 0.5 uA at 27 C
+XMPS2 sense vcp ps vdd sg13_hv_pmos w=2u l=1u ng=1 $ half of XMP2
+
 * cascode gate bias
-XMPN1 pn vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, one unit into the VCN leg
-XMPN2 vcn vcp pn vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
-XMN5 vcn vcn vref vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1
-* same size and source level as MN1, so VCB of Q1 is VREF - VBG
+* kickb sits two VBEs and a VGS above ground, so c1 and c2 stay still when VREF
+* moves and the compensation cap works into a quiet node. Taken from VREF, as
+* in the first cut, c2 followed VREF and the cap did nothing. Through a large
+* resistor, c2 followed Q1's current and the cap fed it forward into VREF.
+* The start-up kicks this leg.
+XMPN1 pn x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, Q1's current
+XMPN2 kickb vcp pn vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
+XMN5 kickb kickb vs vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, so c1 and c2 sit at vs
+XQV2 vs vs qv vss npn13G2 Nx=1 selft=0 $ upper VBE, vs 1.0 V hot to 1.5 V cold
+XQV qv qv vss vss npn13G2 Nx=1 selft=0 $ lower VBE, as XQV2
 
 .ends brokaw_cell

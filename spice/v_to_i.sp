@@ -27,31 +27,31 @@ XCC comp_mid gate cap_cmim w=26u l=26u $ 1 pF, unity gain near 1 MHz
 XMN idrain gate vr4 vss sg13_hv_nmos w=10u l=1u ng=1 $ weak inversion, VGS stays near 1 V at ss_cold
 
 * R4 fixed part
-XRF1 vr4 fixed1 vss rppd w=1u l=348.08u b=0 $ 89.5k, six make 537k
-XRF2 fixed1 fixed2 vss rppd w=1u l=348.08u b=0 $ 89.5k
-XRF3 fixed2 fixed3 vss rppd w=1u l=348.08u b=0 $ 89.5k
-XRF4 fixed3 fixed4 vss rppd w=1u l=348.08u b=0 $ 89.5k
-XRF5 fixed4 fixed5 vss rppd w=1u l=348.08u b=0 $ 89.5k
-XRF6 fixed5 seg3 vss rppd w=1u l=348.08u b=0 $ 89.5k
+XRF1 vr4 fixed1 vss rppd w=1u l=329.6u b=0 $ 85.3k, six make 512k
+XRF2 fixed1 fixed2 vss rppd w=1u l=329.6u b=0 $ 85.3k
+XRF3 fixed2 fixed3 vss rppd w=1u l=329.6u b=0 $ 85.3k
+XRF4 fixed3 fixed4 vss rppd w=1u l=329.6u b=0 $ 85.3k
+XRF5 fixed4 fixed5 vss rppd w=1u l=329.6u b=0 $ 85.3k
+XRF6 fixed5 seg3 vss rppd w=1u l=329.6u b=0 $ 85.3k
 
 * R4 trim segments
-* The segments sit at the grounded end, so no trim switch sees more than 0.3 V.
-* Each is built from 9k units (one LSB, 1.5 % of 600k) to keep the binary weights.
-XR3A seg3 seg3_1 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3B seg3_1 seg3_2 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3C seg3_2 seg3_3 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3D seg3_3 seg3_4 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3E seg3_4 seg3_5 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3F seg3_5 seg3_6 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3G seg3_6 seg3_7 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR3H seg3_7 seg2 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR2A seg2 seg2_1 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR2B seg2_1 seg2_2 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR2C seg2_2 seg2_3 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR2D seg2_3 seg1 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR1A seg1 seg1_1 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR1B seg1_1 seg0 vss rppd w=1u l=34.76u b=0 $ 9k unit
-XR0A seg0 vss vss rppd w=1u l=34.76u b=0 $ 9k unit
+* The segments sit at the grounded end, so no trim switch sees more than 0.36 V.
+* Each is built from 12.5k units (one LSB, 2.1% of 600k) to keep the binary weights.
+XR3A seg3 seg3_1 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3B seg3_1 seg3_2 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3C seg3_2 seg3_3 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3D seg3_3 seg3_4 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3E seg3_4 seg3_5 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3F seg3_5 seg3_6 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3G seg3_6 seg3_7 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR3H seg3_7 seg2 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR2A seg2 seg2_1 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR2B seg2_1 seg2_2 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR2C seg2_2 seg2_3 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR2D seg2_3 seg1 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR1A seg1 seg1_1 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR1B seg1_1 seg0 vss rppd w=1u l=48.28u b=0 $ 12.5k unit
+XR0A seg0 vss vss rppd w=1u l=48.28u b=0 $ 12.5k unit
 
 * trim switches
 XSW3 seg3 r4_trim3 seg2 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ 121 ohm at ss_cold, minimum L for low on-resistance

@@ -4,7 +4,7 @@ import random
 import numpy as np
 import pytest
 
-from fulcra.trim import bits, minimax_code, nearest_code
+from fulcra.trim import bits, minimax_code, nearest_code, reach
 
 # 4-bit code table, 5 mV per LSB around 1.2 V
 RISING = {c: 1.16 + 0.005 * c for c in range(16)}
@@ -99,3 +99,31 @@ def test_bits():
 def test_bits_bad_input(code, width):
     with pytest.raises(ValueError):
         bits(code, width)
+
+
+def test_reach_known_answer():
+    # falling table, as R2 codes lower VREF
+    table = {code: 1.320 - 0.008 * code for code in range(32)}
+    above, below = reach(table, 1.200)
+    assert above == pytest.approx(0.120)
+    assert below == pytest.approx(1.200 - (1.320 - 0.248))
+
+
+def test_reach_either_order():
+    rising = {0: 1.9e-6, 1: 2.0e-6, 2: 2.3e-6}
+    falling = {0: 2.3e-6, 1: 2.0e-6, 2: 1.9e-6}
+    assert reach(rising, 2e-6) == pytest.approx((0.3e-6, 0.1e-6))
+    assert reach(falling, 2e-6) == pytest.approx((0.3e-6, 0.1e-6))
+
+
+def test_reach_short_of_target_is_negative():
+    above, below = reach({0: 1.1, 1: 1.15}, 1.2)
+    assert above == pytest.approx(-0.05)
+    assert below == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("table, target", [({}, 1.2), ({0: float("nan")}, 1.2), ({0: 1.0}, float("inf")),
+                                           ({0.5: 1.0}, 1.2)])
+def test_reach_bad_input(table, target):
+    with pytest.raises(ValueError):
+        reach(table, target)

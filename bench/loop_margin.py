@@ -1,0 +1,34 @@
+"""Worst phase margin of a loop bench's record."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from fulcra.loop import LoopError, margins  # noqa: E402
+from fulcra.ngspice import NgspiceError, figures, wrdata  # noqa: E402
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        log = (folder / "run.log").read_text()
+        if figures(log, required=["good_state"])["good_state"] != 1:
+            raise LoopError("operating point is not the good state")
+        record = wrdata(folder / "loop.txt")
+        gain = record["loop_re"] + 1j * record["loop_im"]
+        found = margins(record["frequency"], gain)
+    except (OSError, KeyError, NgspiceError, LoopError) as exc:
+        print(f"loop_margin: {exc}", file=sys.stderr)
+        return 1
+    print(f"phase_margin_deg = {found['phase_margin_deg']:.3f}")
+    print(f"crossings = {found['crossings']}")
+    print(f"unity_hz = {found['unity_hz']:.6g}")
+    print(f"dc_gain_db = {found['dc_gain_db']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

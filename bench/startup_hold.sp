@@ -1,0 +1,23 @@
+* FULCRA start-up from a slow supply and from a zero state held at full supply
+.include spice/fulcra.sp
+.include bench/fixture.sp
+
+* The supply rises over 2 ms, then the run restarts from all-zero nodes with
+* the supply already at full, as a supply that was held while the core was off.
+.param slow=1
+Vsupply sup 0 PWL(0 0 {2m*slow+1n} {vdd})
+Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
+
+.control
+save v(vref) v(xfix.xbench.xcore.xstartup.kick)
+tran 1u 2.5m uic
+meas tran slow_vref_v avg v(vref) from=2.45m to=2.5m
+meas tran slow_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=2.45m to=2.5m
+
+alterparam slow=0
+reset
+tran 0.1u 300u uic
+meas tran held_vref_v avg v(vref) from=280u to=300u
+meas tran held_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=280u to=300u
+.endc
+.end

@@ -1,0 +1,500 @@
+"""Layout of the Brokaw cell: python3 layout/brokaw_cell.py build/gds"""
+
+import os
+import subprocess
+import sys
+
+import gdstk
+
+CELL = "brokaw_cell"
+
+# Device sizes
+NPN_CELL = "npn13G2"
+LV_UNIT = {"w": "1u", "l": "10u", "ng": "1"}
+CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
+SENSE_CASCODE = {"w": "2u", "l": "1u", "ng": "1"}
+DRIVER = {"w": "2u", "l": "1u", "ng": "1"}
+COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
+BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
+Y_LIFT = {"w": "0.5u", "l": "100u", "ng": "1"}
+COMPENSATION = {"w": "25.8u", "l": "25.8u"}
+DECOUPLING = {"w": "25.8u", "l": "25.8u"}
+RC_SEGMENTS = 20
+RC_LENGTH = 705.0
+RC = {"w": "0.5u", "l": f"{RC_LENGTH / RC_SEGMENTS:g}u", "b": "0",
+      "NumberOfSegments": str(RC_SEGMENTS), "SegmentConnection": "Serial"}
+
+# NPN array, bottom row first. 1 is Q1, 2 a unit of Q2, C a dummy on Q1's
+# collector and S a dummy on ground.
+NPN_PATTERN = ["CCCCC", "C222C", "S212S", "S222S", "SSSSS"]
+NPN_PITCH = (6.7, 7.11)
+RING_GAP = 1.0
+
+# LV mirror units as (drain, gate), bottom row first, between two dummy
+# columns. Every device but the sense copy is two units placed point-symmetric
+# about the centre unit.
+LV_PATTERN = [
+    [("a2", "x1"), ("pb", "vbp"), ("a1", "x1")],
+    [("pn", "x1"), ("ps", "x1"), ("pn", "x1")],
+    [("a1", "x1"), ("pb", "vbp"), ("a2", "x1")],
+]
+LV_X = 2.5
+LV_GAP = 0.92
+
+# Rows above the array
+HV_PITCH = 3.0
+BIAS_PITCH = 6.0
+NMOS_X = 1.5
+ROW_M = 35.8
+
+# Wiring
+TRACK_PITCH = 0.6
+TRACK = 0.3
+STUB = 0.28
+VIA = 0.19
+PAD = 0.29
+INNER_PAD = 0.4
+MIN_TRACK = 1.0
+CONTACT = 0.16
+CONTACT_PITCH = 0.5
+STUB_CLEARANCE = 0.45
+PIN_DATATYPE = 2
+
+# Layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
+
+PCELL_SCRIPT = """
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+parameters = dict(item.split("=", 1) for item in params.split(","))
+for key in ("NumberOfSegments",):
+    if key in parameters:
+        parameters[key] = int(parameters[key])
+proxy = layout.create_cell(device, "SG13_dev", parameters)
+static = layout.convert_cell_to_static(proxy.cell_index())
+layout.delete_cell(proxy.cell_index())
+layout.cell(static).name = name
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(out, options)
+"""
+
+
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.tracks = {}
+        self.spans = {}
+        self.stubs = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y, low, high):
+        """Cuts and pads from metal level low to metal level high (1 is Metal1)."""
+        for level in range(low, high + 1):
+            # Pads between two cuts meet the minimum metal area alone
+            self.square(METALS[level - 1], x, y, PAD if level in (low, high) else INNER_PAD)
+        for level in range(low, high):
+            self.square(CUTS[level - 1], x, y, VIA)
+
+    def contacts(self, x0, y0, x1, y1):
+        """A row or column of contacts centred in a box."""
+        count_x = max(1, int((x1 - x0 - CONTACT) / CONTACT_PITCH) + 1)
+        count_y = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH) + 1)
+        start_x = (x0 + x1) / 2 - (count_x - 1) * CONTACT_PITCH / 2
+        start_y = (y0 + y1) / 2 - (count_y - 1) * CONTACT_PITCH / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                self.square(CONT, start_x + i * CONTACT_PITCH, start_y + j * CONTACT_PITCH, CONTACT)
+
+    def channel(self, name, base, nets):
+        """Metal2 tracks of a routing channel, first net lowest."""
+        for index, net in enumerate(nets):
+            self.tracks[(name, net)] = base + index * TRACK_PITCH
+
+    def reach(self, channel, net, x):
+        span = self.spans.setdefault((channel, net), [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    def stub(self, channel, net, x, y, width=CONTACT):
+        """Metal1 from a device terminal at (x, y) to its track, with Via1."""
+        ty = self.tracks[(channel, net)]
+        self.rect(METAL1, x - width / 2, y, x + width / 2, ty)
+        self.via(x, ty, 1, 2)
+        self.reach(channel, net, x)
+        self.stubs.append((channel, net, x, min(y, ty) - PAD / 2, max(y, ty) + PAD / 2))
+
+    def riser(self, net, x, channels, ends=()):
+        """Metal3 across channels with Via2 on the net's track in each; ends are extra y."""
+        ys = [self.tracks[(channel, net)] for channel in channels] + list(ends)
+        self.rect(METAL3, x - TRACK / 2, min(ys) - PAD / 2, x + TRACK / 2, max(ys) + PAD / 2)
+        for channel in channels:
+            self.square(VIA2, x, self.tracks[(channel, net)], VIA)
+            self.reach(channel, net, x)
+
+    def draw_tracks(self):
+        for (channel, net), (x0, x1) in self.spans.items():
+            y = self.tracks[(channel, net)]
+            if x1 - x0 < MIN_TRACK:
+                x1 = x0 + MIN_TRACK
+            self.rect(METAL2, x0 - PAD / 2, y - TRACK / 2, x1 + PAD / 2, y + TRACK / 2)
+
+    def check_stubs(self):
+        """Stubs of two nets in one channel must not touch; LVS would only see a short."""
+        for index, (channel, net, x, y0, y1) in enumerate(self.stubs):
+            for other in self.stubs[index + 1:]:
+                if other[0] == channel and other[1] != net and abs(other[2] - x) < STUB_CLEARANCE \
+                        and other[3] < y1 and y0 < other[4]:
+                    raise RuntimeError(f"stubs of {net} and {other[1]} meet in {channel} at x {x:.2f}")
+
+    def pin(self, layer, x, y, name, size=0.3):
+        self.rect((layer[0], PIN_DATATYPE), x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=PIN_DATATYPE))
+
+
+def kit_pcell(library, device, parameters, name, folder):
+    """One kit PCell written by KLayout and read back as a gdstk cell."""
+    os.makedirs(folder, exist_ok=True)
+    script = os.path.join(folder, "pcell.py")
+    with open(script, "w") as handle:
+        handle.write(PCELL_SCRIPT)
+    out = os.path.join(folder, name + ".gds")
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    text = ",".join(f"{key}={value}" for key, value in parameters.items())
+    subprocess.run(["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={text}", "-rd", f"out={out}",
+                    "-rd", f"name={name}", "-r", script], check=True, env=environment, stdout=subprocess.DEVNULL)
+    cell = gdstk.read_gds(out).top_level()[0]
+    library.add(cell)
+    return cell
+
+
+def kit_npn(library):
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+    source = gdstk.read_gds(path)
+    cell = [c for c in source.cells if c.name == NPN_CELL][0]
+    for dependency in cell.dependencies(True):
+        library.add(dependency)
+    library.add(cell)
+    return cell
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+class Mos:
+    """A one-finger kit MOS placed with its active area's lower left at (x, y)."""
+
+    def __init__(self, drawing, cell, size, x, y):
+        self.drawing, self.x, self.y = drawing, x, y
+        self.w, self.l = microns(size["w"]), microns(size["l"])
+        drawing.top.add(gdstk.Reference(cell, (x, y)))
+        self.left = x + 0.15
+        self.right = x + self.l + 0.53
+        self.gate_x = x + 0.34 + self.l / 2
+
+    def terminal(self, side, channel, net, up):
+        x = self.left if side == "left" else self.right
+        self.drawing.stub(channel, net, x, self.y + (self.w if up else 0.0) + (-0.1 if up else 0.1))
+
+    def gate(self, channel, net, up):
+        """Poly head with one contact beyond the active area, then a stub."""
+        d, g = self.drawing, self.gate_x
+        if up:
+            edge, sign = self.y + self.w, 1
+        else:
+            edge, sign = self.y, -1
+        d.rect(GATPOLY, g - 0.25, edge, g + 0.25, edge + sign * 0.43)
+        d.rect(CONT, g - 0.08, edge + sign * 0.2, g + 0.08, edge + sign * 0.36)
+        d.rect(METAL1, g - 0.14, edge + sign * 0.15, g + 0.14, edge + sign * 0.41)
+        d.stub(channel, net, g, edge + sign * 0.28, STUB)
+
+
+def tap(d, x0, y0, x1, y1, p_type):
+    d.rect(ACTIV, x0, y0, x1, y1)
+    if p_type:
+        d.rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    d.contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    d.rect(METAL1, x0, y0, x1, y1)
+
+
+def npn_array(d, npn):
+    px, py = NPN_PITCH
+    rows = len(NPN_PATTERN)
+    cols = len(NPN_PATTERN[0])
+
+    # Channels with the collectors of the row below and the bases and emitters of the row above
+    below = {1: ["c1"], 2: ["c1", "c2"], 3: ["c2", "c1"], 4: ["c2"]}
+    above = {0: ["vbg"], 1: ["vbg", "e2"], 2: ["vbg", "e2", "e1"], 3: ["vbg", "e2"]}
+    for row, nets in below.items():
+        d.channel(f"n{row}", (row - 1) * py + 1.75, nets)
+    for row, nets in above.items():
+        for index, net in enumerate(nets):
+            d.tracks[(f"n{row}", net)] = row * py - 1.76 - index * TRACK_PITCH
+
+    # Substrate ring
+    gap = RING_GAP
+    inner = (-3.15 - gap, -3.13 - gap, (cols - 1) * px + 3.15 + gap, (rows - 1) * py + 3.58 + gap)
+    ring = 0.6
+    x0, y0, x1, y1 = inner
+    for box in ((x0 - ring, y0 - ring, x1 + ring, y0), (x0 - ring, y1, x1 + ring, y1 + ring),
+                (x0 - ring, y0, x0, y1), (x1, y0, x1 + ring, y1)):
+        tap(d, *box, p_type=True)
+
+    for row, line in enumerate(NPN_PATTERN):
+        for col, kind in enumerate(line):
+            x, y = col * px, row * py
+            d.top.add(gdstk.Reference(npn, (x, y)))
+            if kind == "S":
+                # Collector, base and emitter strapped on one side, then to the ring
+                side = -1 if col == 0 else 1
+                bar = x + side * 1.35
+                d.rect(METAL1, x + side * 0.9, y - 1.26, bar + side * 0.15, y - 1.02)
+                d.rect(METAL1, x + side * 0.9, y + 1.01, bar + side * 0.15, y + 1.25)
+                d.rect(METAL1, bar - 0.15, y - 1.26, bar + 0.15, y + 1.25)
+                d.rect(METAL2, x + side * 0.8, y - 0.3, bar + side * 0.25, y + 0.3)
+                d.square(VIA1, bar, y, VIA)
+                if col in (0, cols - 1):
+                    edge = x0 - ring / 2 if col == 0 else x1 + ring / 2
+                    d.rect(METAL1, edge, y - 0.15, bar, y + 0.15)
+                else:
+                    d.rect(METAL1, bar - 0.15, y, bar + 0.15, y1 + ring / 2)
+                continue
+            collector = {"1": "c1", "2": "c2", "C": "c1"}[kind]
+            emitter = {"1": "e1", "2": "e2", "C": "vbg"}[kind]
+            d.stub(f"n{row + 1}", collector, x + 0.5, y + 1.1, STUB)
+            d.stub(f"n{row}", "vbg", x - 0.5, y - 1.1, STUB)
+            d.square(VIA2, x, y, VIA)
+            d.rect(METAL3, x - TRACK / 2, y + PAD / 2, x + TRACK / 2, d.tracks[(f"n{row}", emitter)] - PAD / 2)
+            d.square(VIA2, x, d.tracks[(f"n{row}", emitter)], VIA)
+            d.reach(f"n{row}", emitter, x)
+
+    # Spines on the left
+    spines = {"vbg": -5.2, "e2": -6.0, "e1": -6.8, "c2": -7.6, "c1": -8.4}
+    for net, sx in spines.items():
+        channels = [name for (name, n) in d.tracks if n == net and name.startswith("n")]
+        if net in ("c1", "c2"):
+            d.riser(net, sx, channels + ["A"])
+        else:
+            top_y = max(d.tracks[(channel, net)] for channel in channels) + 1.0
+            d.riser(net, sx, channels, ends=[top_y])
+            d.pin(METAL3, sx, top_y - 0.3, net, 0.2)
+    return inner, ring
+
+
+def build(out_folder):
+    library = gdstk.Library(CELL)
+    top = library.new_cell(CELL)
+    d = Drawing(top)
+    folder = os.path.join(out_folder, "pcells")
+
+    npn = kit_npn(library)
+    lv = kit_pcell(library, "pmos", LV_UNIT, f"{CELL}_lv_unit", folder)
+    cascode = kit_pcell(library, "pmosHV", CASCODE, f"{CELL}_cascode", folder)
+    sense_cascode = kit_pcell(library, "pmosHV", SENSE_CASCODE, f"{CELL}_sense_cascode", folder)
+    driver = kit_pcell(library, "pmosHV", DRIVER, f"{CELL}_driver", folder)
+    collector_cascode = kit_pcell(library, "nmosHV", COLLECTOR_CASCODE, f"{CELL}_collector_cascode", folder)
+    bias = kit_pcell(library, "nmosHV", BIAS_NMOS, f"{CELL}_bias", folder)
+    lift = kit_pcell(library, "pmos", Y_LIFT, f"{CELL}_lift", folder)
+    compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
+    decoupling = kit_pcell(library, "cmim", DECOUPLING, f"{CELL}_decoupling", folder)
+    resistor = kit_pcell(library, "rppd", RC, f"{CELL}_rc", folder)
+
+    # Rows and channels above the NPN array, bottom to top
+    nmos_top = max(microns(COLLECTOR_CASCODE["w"]), microns(BIAS_NMOS["w"]))
+    hv_top = max(microns(size["w"]) for size in (CASCODE, SENSE_CASCODE, DRIVER))
+    lv_w, lv_l = microns(LV_UNIT["w"]), microns(LV_UNIT["l"])
+    lv_pitch = lv_l + 0.68 + LV_GAP
+    channels = [("B", ["kickb", "nbias", "x1", "vref", "y", "vbp", "sense", "vcp"]),
+                ("C", ["pc", "ps", "pn", "vdd", "a1", "a2", "pb"]),
+                ("L01", ["x1", "vbp", "vdd", "pn", "ps"]),
+                ("L12", ["x1", "vbp", "vdd", "a1", "pb", "a2"]),
+                ("L2", ["x1", "vbp", "vdd"])]
+    span = {name: (len(nets) - 1) * TRACK_PITCH for name, nets in channels}
+    y_m = ROW_M
+    base_b = y_m + nmos_top + 1.1
+    y_p = base_b + span["B"] + 1.1
+    base_c = y_p + hv_top + 0.7
+    y_l = [base_c + span["C"] + 0.7]
+    base_l01 = y_l[0] + lv_w + 1.0
+    y_l.append(base_l01 + span["L01"] + 0.7)
+    base_l12 = y_l[1] + lv_w + 1.0
+    y_l.append(base_l12 + span["L12"] + 0.7)
+    base_l2 = y_l[2] + lv_w + 1.0
+    d.channel("A", y_m - 1.8, ["c1", "c2", "vs"])
+    d.channel("D", -7.1, ["vs"])
+    for (name, nets), base in zip(channels, (base_b, base_c, base_l01, base_l12, base_l2)):
+        d.channel(name, base, nets)
+
+    inner, ring = npn_array(d, npn)
+    ring_top = inner[3] + ring / 2
+
+    # Collector cascodes and bias leg NMOS, gates up; their gate and drain
+    # stubs sit between those of the PMOS row above
+    cascodes = (("vs", "kickb"), ("c1", "x1"), ("c2", "y"))
+    for index, (source, drain) in enumerate(cascodes):
+        device = Mos(d, collector_cascode, COLLECTOR_CASCODE, NMOS_X + index * HV_PITCH, y_m)
+        d.stub("A", source, device.left, y_m + 0.1)
+        device.gate("B", "kickb", True)
+        device.terminal("right", "B", drain, True)
+    for index, drain in enumerate(("vbp", "nbias", "vcp")):
+        device = Mos(d, bias, BIAS_NMOS, NMOS_X + len(cascodes) * HV_PITCH - 0.75 + index * BIAS_PITCH, y_m)
+        d.rect(METAL1, device.left - 0.08, ring_top, device.left + 0.08, y_m + 0.1)
+        device.gate("B", "nbias", True)
+        device.terminal("right", "B", drain, True)
+    nmos_end = device.x + device.l + 0.68
+    d.rect(THICK_OXIDE, NMOS_X - 0.27, y_m - 0.62, nmos_end + 0.27, y_m + nmos_top + 0.62)
+
+    # HV PMOS row of cascodes, driver units and MP11, gates down
+    row = [(sense_cascode, SENSE_CASCODE, "ps", "sense", "vcp"),
+           (cascode, CASCODE, "pb", "vbp", "vcp"),
+           (cascode, CASCODE, "a1", "x1", "vcp"),
+           (cascode, CASCODE, "a2", "y", "vcp")]
+    row += [(driver, DRIVER, "vdd", "vref", "y")] * 5
+    row += [(driver, DRIVER, "vdd", "nbias", "y"),
+            (cascode, CASCODE, "pn", "kickb", "vcp"),
+            (cascode, CASCODE, "pc", "vcp", "vcp")]
+    for index, (cell, size, source, drain, gate) in enumerate(row):
+        device = Mos(d, cell, size, HV_PITCH * index, y_p)
+        device.terminal("left", "C", source, True)
+        device.terminal("right", "B", drain, False)
+        device.gate("B", gate, False)
+    p_end = device.x + device.l + 0.68
+    d.rect(THICK_OXIDE, -0.62, y_p - 0.62, p_end + 0.62, y_p + hv_top + 0.62)
+    for x in (-2.4, p_end + 1.3):
+        tap(d, x, y_p + 1.0, x + 1.0, y_p + 2.0, p_type=False)
+        d.stub("C", "vdd", x + 0.5, y_p + 1.9)
+
+    # LV mirror group
+    lv_end = LV_X + 4 * lv_pitch + lv_l + 0.68
+    for level, y in enumerate(y_l):
+        nets = [("vdd", "vdd")] + LV_PATTERN[level] + [("vdd", "vdd")]
+        below = "C" if level == 0 else ("L01" if level == 1 else "L12")
+        above = ["L01", "L12", "L2"][level]
+        for col, (drain, gate) in enumerate(nets):
+            device = Mos(d, lv, LV_UNIT, LV_X + col * lv_pitch, y)
+            device.terminal("left", below, "vdd", False)
+            device.terminal("right", below, drain, False)
+            device.gate(above, gate, True)
+        for x in (0.6, lv_end + 0.62):
+            tap(d, x, y, x + 1.0, y + 1.0, p_type=False)
+            d.stub(below, "vdd", x + 0.5, y + 0.1)
+    d.rect(NWELL, -2.9, y_p - 0.62, lv_end + 2.2, base_l2 + span["L2"] + 0.8)
+
+    # MPL above the mirror group, drain at the left end over the well and
+    # straight down to Y in channel B, gate between two mirror gate stubs
+    lift_w, lift_l = microns(Y_LIFT["w"]), microns(Y_LIFT["l"])
+    y_lift = base_l2 + span["L2"] + 0.7
+    device = Mos(d, lift, Y_LIFT, -0.75, y_lift)
+    device.gate_x = LV_X + 2 * lv_pitch - LV_GAP / 2
+    device.gate("L2", "vbp", False)
+    device.terminal("right", "L2", "vdd", False)
+    d.via(device.left, y_lift + lift_w / 2, 1, 3)
+    d.riser("y", device.left, ["B"], ends=[y_lift + lift_w / 2])
+
+    # Well ties along MPL, since the deck measures their 20 um reach inside
+    # the well and the mirror taps fall short of most of its length
+    lift_end = device.x + lift_l + 0.68
+    ties = (LV_X + 3 * lv_pitch - LV_GAP / 2, lv_end + 10.0)
+    for x in ties:
+        tap(d, x - 0.5, y_lift - 1.7, x + 0.5, y_lift - 0.7, p_type=False)
+        d.stub("L2", "vdd", x, y_lift - 0.8)
+    d.rect(NWELL, lv_end, y_lift - 2.01, ties[-1] + 0.81, y_lift)
+    tap(d, lift_end + 0.62, y_lift + lift_w / 2 - 0.5, lift_end + 1.62, y_lift + lift_w / 2 + 0.5, p_type=False)
+    d.rect(METAL1, device.right - 0.08, y_lift + 0.1, lift_end + 0.62, y_lift + lift_w - 0.1)
+    d.rect(NWELL, lift_end, y_lift + lift_w / 2 - 0.81, lift_end + 1.93, y_lift + lift_w / 2 + 0.81)
+
+    # Risers on the left of the PMOS rows
+    for index, net in enumerate(("x1", "vbp", "vdd", "a1", "a2", "pb", "pn", "ps")):
+        used = [name for name, _ in channels if (name, net) in d.spans]
+        d.riser(net, -3.6 - 0.8 * index, used)
+
+    # VCP resistor, turned so that both ends face up
+    rc_x, rc_y = 38.0 + 2 * RC_SEGMENTS - 1.5, 31.6
+    top.add(gdstk.Reference(resistor, (rc_x, rc_y), rotation=3.141592653589793))
+    rc_ends = {"pc": rc_x - 0.25, "vdd": rc_x - 0.25 - 2 * (RC_SEGMENTS - 1)}
+    for net, x in rc_ends.items():
+        d.via(x, rc_y + 0.28, 1, 3)
+        d.riser(net, x, ["C"], ends=[rc_y + 0.28])
+
+    # VS diode pair below the array, QV then QV2
+    qx, qy = 5.0, inner[1] - ring - 4.6
+    qx2 = qx + NPN_PITCH[0]
+    for x in (qx, qx2):
+        top.add(gdstk.Reference(npn, (x, qy)))
+        d.rect(METAL1, x + 0.9, qy - 1.26, x + 1.5, qy - 1.02)
+        d.rect(METAL1, x + 0.9, qy + 1.01, x + 1.5, qy + 1.25)
+        d.rect(METAL1, x + 1.2, qy - 1.26, x + 1.5, qy + 1.25)
+    d.rect(METAL2, qx - 1.6, qy - 0.3, qx - 0.8, qy + 0.3)
+    d.square(VIA1, qx - 1.35, qy, VIA)
+    d.rect(METAL1, qx - 1.5, qy - 0.15, qx - 1.2, inner[1] - ring / 2)
+    d.rect(METAL2, qx + 1.2, qy - 0.3, qx2 - 0.8, qy + 0.3)
+    d.square(VIA1, qx + 1.35, qy, VIA)
+    d.stub("D", "vs", qx2 + 1.35, qy + 1.1, STUB)
+    d.riser("vs", inner[2] + ring + 3.5, ["D", "A"])
+
+    # Capacitors in a column on the right, each with a TopMetal1 tab from its top
+    # plate and a Metal5 tab from its bottom plate to risers on its left
+    cap_x = 82.0
+    caps = [(compensation, COMPENSATION, "c2", "A", 78.0, True, "vref", "B", 78.8),
+            (decoupling, DECOUPLING, "vdd", "C", 78.0, False, "vbp", "B", 79.6),
+            (decoupling, DECOUPLING, "vdd", "C", 78.0, False, "vcp", "B", 80.4)]
+    y = qy - 3.2
+    for cell, size, top_net, top_channel, top_x, top_low, bottom_net, bottom_channel, bottom_x in caps:
+        side = microns(size["l"])
+        top.add(gdstk.Reference(cell, (cap_x, y)))
+        top_y, bottom_y = (y + 3.0, y + side - 3.0) if top_low else (y + side - 3.0, y + 3.0)
+
+        d.rect(TOPMETAL1, top_x - 0.63, top_y - 0.82, cap_x + 1.5, top_y + 0.82)
+        d.square(TOPVIA1, top_x, top_y, 0.42)
+        d.square(METAL5, top_x, top_y, 0.62)
+        d.via(top_x, top_y, 3, 5)
+        d.riser(top_net, top_x, [top_channel], ends=[top_y])
+
+        d.rect(METAL5, bottom_x - 0.15, bottom_y - 0.3, cap_x - 0.3, bottom_y + 0.3)
+        d.via(bottom_x, bottom_y, 3, 5)
+        d.riser(bottom_net, bottom_x, [bottom_channel], ends=[bottom_y])
+        y += microns(size["w"]) + 2.0
+
+    d.check_stubs()
+    d.draw_tracks()
+
+    # Ports
+    d.pin(METAL1, inner[0] - ring / 2, 10.0, "vss")
+    d.pin(METAL2, 40.0, d.tracks[("C", "vdd")], "vdd")
+    for net in ("vref", "vbp", "vcp", "kickb", "sense"):
+        x0, x1 = d.spans[("B", net)]
+        d.pin(METAL2, max((x0 + x1) / 2, x0 + MIN_TRACK / 2), d.tracks[("B", net)], net, 0.2)
+
+    os.makedirs(out_folder, exist_ok=True)
+    library.write_gds(os.path.join(out_folder, CELL + ".gds"))
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
