@@ -1,39 +1,55 @@
-# FULCRA: simulation, tables, trim and tests
-# signoff must be on PATH; the venv (made by .ci/run) comes first so that the
-# command benches find numpy.
+# FULCRA: simulation, tables, trim, layout and tests
+# signoff must be on PATH. The venv comes first on PATH, so the command benches
+# find numpy, and any target that needs it makes it on first use.
 
 VENV ?= .venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON := python3
+PACKAGES := numpy scipy matplotlib pytest gdstk
 CONFIG := signoff/fulcra.toml
+CONFIGS := signoff/brokaw_cell.toml signoff/brokaw_resistors.toml signoff/fulcra.toml
 CORNERS := typ ss_cold ff_hot
 CORNER ?= typ
 
-.PHONY: sim tables trim test pytest signoff pending check-corner
+.PHONY: sim tables trim layout test pytest signoff pending check-corner venv
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q $(PACKAGES)
+
+venv: $(VENV)/bin/python
 
 check-corner:
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
 		echo "unknown corner '$(CORNER)'; corners: $(CORNERS)" >&2; exit 2; fi
 
 # whole IP powered up at one corner
-sim: check-corner
+sim: check-corner venv layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # gm/ID, current density and npn13G2 VBE tables at the three corners
-tables:
+tables: venv
 	$(PYTHON) -m fulcra.tables build/tables
 
 # R2 and R4 codes with the trimmed VREF and IOUT, at 27 C
-trim: check-corner
+trim: check-corner venv layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# drawn blocks into build/gds
+layout: venv
+	$(PYTHON) layout/brokaw_cell.py build/gds
+	$(PYTHON) layout/brokaw_resistors.py build/gds
 
 test: pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, whole; the last line of each run is its verdict
+signoff: venv layout
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -1,11 +1,13 @@
 * FULCRA good state for the AC benches, fixture_core as Xfix
 * The latch with VREF at the rail and the NPNs saturated is also a DC
-* solution, and Newton finds it at ff_hot whatever the node sets. So the
-* operating point is taken with VREF held, through 1e15 H, at the level where
-* the holding source carries no current. The inductor is a short at DC and
-* over 6e13 ohm at the lowest AC frequency, so it leaves the AC alone.
-Lhold vref hold 1e15
+* solution, and Newton finds it at ff_hot whatever the node sets. There the
+* bench holds VREF, through 1e15 H, at the level where the holding source
+* carries no current. Rhold is 1e15 ohm until the bench needs the hold. The
+* inductor is over 6e13 ohm at the lowest AC frequency, so it leaves the AC
+* alone.
 Vhold hold 0 DC 1.2
+Lhold hold held 1e15
+Rhold held vref 1e15
 
 .nodeset v(xfix.xcore.vbg)=1.045 v(xfix.xcore.e1)=0.38 v(xfix.xcore.e2)=0.43
 + v(xfix.xcore.kickb)=2.2 v(xfix.xcore.xcell.vs)=1.3 v(xfix.xcore.xcell.c1)=1.3

@@ -16,34 +16,42 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
-* Sweep the holding source, take the level where it carries no current, and
-* solve there. The figures print only if that is the good state and the
-* source carries under 10 nA, 0.3% of the driver current.
-dc vhold 1.05 1.35 1m
-meas dc vref_free_v when i(vhold)=0
-alter vhold dc = vref_free_v
-op
-let hold_na = i(vhold) * 1e9
-let vref_op_v = v(vref)
-let kick_op_v = v(xfix.xcore.xstartup.kick)
+* Newton from the node sets first. Where that lands off the good state, hold
+* VREF at the level where the holding source carries no current and solve
+* again. The figures print only from the good state with the source carrying
+* under 10 nA, 0.3% of the driver current.
 let good_state = 1
-if vref_op_v < 1.1
-  let good_state = 0
+let hold_na = 0
+let tv_re = 0
+let tv_im = 0
+let vref_op_v = 0
+let kick_op_v = 0
+op
+let const.vref_op_v = v(vref)
+let const.kick_op_v = v(xfix.xcore.xstartup.kick)
+if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
+  alter rhold = 1
+  dc vhold 1.05 1.35 1m
+  meas dc vref_coarse_v when i(vhold)=0
+  let fine_from = vref_coarse_v - 2m
+  let fine_to = vref_coarse_v + 2m
+  dc vhold $&fine_from $&fine_to 10u
+  meas dc vref_free_v when i(vhold)=0
+  alter vhold dc = vref_free_v
+  op
+  let const.hold_na = i(vhold) * 1e9
+  let const.vref_op_v = v(vref)
+  let const.kick_op_v = v(xfix.xcore.xstartup.kick)
 end
-if vref_op_v > 1.3
-  let good_state = 0
+if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01 | abs(const.hold_na) > 10
+  let const.good_state = 0
 end
-if kick_op_v > 0.01
-  let good_state = 0
-end
-if abs(hold_na) > 10
-  let good_state = 0
-end
-print vref_op_v kick_op_v hold_na good_state
+print const.vref_op_v const.kick_op_v const.hold_na const.good_state
 
 * voltage injection
 ac dec 20 0.01 1g
-let tv = -v(vref)/v(vsns)
+let const.tv_re = real(-v(vref)/v(vsns))
+let const.tv_im = imag(-v(vref)/v(vsns))
 
 * current injection
 alter vprobe acmag = 0
@@ -53,7 +61,8 @@ let ti = i(vprobe)/(1 - i(vprobe))
 
 * loop gain
 * The margin at every 0 dB crossing is taken by the post script.
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tv = const.tv_re + j(const.tv_im)
+let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_re = real(loop)
 let loop_im = imag(loop)
 wrdata loop.txt loop_re loop_im

@@ -15,7 +15,7 @@ def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         log = (folder / "run.log").read_text()
-        if figures(log, required=["good_state"])["good_state"] != 1:
+        if figures(log, required=["const.good_state"])["const.good_state"] != 1:
             raise LoopError("operating point is not the good state")
         record = wrdata(folder / "loop.txt")
         gain = record["loop_re"] + 1j * record["loop_im"]

@@ -16,7 +16,6 @@ SENSE_CASCODE = {"w": "2u", "l": "1u", "ng": "1"}
 DRIVER = {"w": "2u", "l": "1u", "ng": "1"}
 COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
-Y_LIFT = {"w": "0.5u", "l": "100u", "ng": "1"}
 COMPENSATION = {"w": "25.8u", "l": "25.8u"}
 DECOUPLING = {"w": "25.8u", "l": "25.8u"}
 RC_SEGMENTS = 20
@@ -321,7 +320,6 @@ def build(out_folder):
     driver = kit_pcell(library, "pmosHV", DRIVER, f"{CELL}_driver", folder)
     collector_cascode = kit_pcell(library, "nmosHV", COLLECTOR_CASCODE, f"{CELL}_collector_cascode", folder)
     bias = kit_pcell(library, "nmosHV", BIAS_NMOS, f"{CELL}_bias", folder)
-    lift = kit_pcell(library, "pmos", Y_LIFT, f"{CELL}_lift", folder)
     compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
     decoupling = kit_pcell(library, "cmim", DECOUPLING, f"{CELL}_decoupling", folder)
     resistor = kit_pcell(library, "rppd", RC, f"{CELL}_rc", folder)
@@ -406,29 +404,6 @@ def build(out_folder):
             tap(d, x, y, x + 1.0, y + 1.0, p_type=False)
             d.stub(below, "vdd", x + 0.5, y + 0.1)
     d.rect(NWELL, -2.9, y_p - 0.62, lv_end + 2.2, base_l2 + span["L2"] + 0.8)
-
-    # MPL above the mirror group, drain at the left end over the well and
-    # straight down to Y in channel B, gate between two mirror gate stubs
-    lift_w, lift_l = microns(Y_LIFT["w"]), microns(Y_LIFT["l"])
-    y_lift = base_l2 + span["L2"] + 0.7
-    device = Mos(d, lift, Y_LIFT, -0.75, y_lift)
-    device.gate_x = LV_X + 2 * lv_pitch - LV_GAP / 2
-    device.gate("L2", "vbp", False)
-    device.terminal("right", "L2", "vdd", False)
-    d.via(device.left, y_lift + lift_w / 2, 1, 3)
-    d.riser("y", device.left, ["B"], ends=[y_lift + lift_w / 2])
-
-    # Well ties along MPL, since the deck measures their 20 um reach inside
-    # the well and the mirror taps fall short of most of its length
-    lift_end = device.x + lift_l + 0.68
-    ties = (LV_X + 3 * lv_pitch - LV_GAP / 2, lv_end + 10.0)
-    for x in ties:
-        tap(d, x - 0.5, y_lift - 1.7, x + 0.5, y_lift - 0.7, p_type=False)
-        d.stub("L2", "vdd", x, y_lift - 0.8)
-    d.rect(NWELL, lv_end, y_lift - 2.01, ties[-1] + 0.81, y_lift)
-    tap(d, lift_end + 0.62, y_lift + lift_w / 2 - 0.5, lift_end + 1.62, y_lift + lift_w / 2 + 0.5, p_type=False)
-    d.rect(METAL1, device.right - 0.08, y_lift + 0.1, lift_end + 0.62, y_lift + lift_w - 0.1)
-    d.rect(NWELL, lift_end, y_lift + lift_w / 2 - 0.81, lift_end + 1.93, y_lift + lift_w / 2 + 0.81)
 
     # Risers on the left of the PMOS rows
     for index, net in enumerate(("x1", "vbp", "vdd", "a1", "a2", "pb", "pn", "ps")):

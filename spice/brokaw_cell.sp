@@ -45,7 +45,6 @@ XMP1 a1 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ 20 um2 for 0.5 mV threshold si
 XMP2 x1 vcp a1 vdd sg13_hv_pmos w=4u l=1u ng=1 $ weak inversion, small saturation voltage
 XMP3 a2 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1
 XMP4 y vcp a2 vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
-XMPL y vbp vdd vdd sg13_lv_pmos w=0.5u l=100u ng=1 $ a fortieth of a bias unit, lifts Y out of the latch
 
 * driver
 XMP10a vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ five 0.76 uA units into the 316 kohm divider

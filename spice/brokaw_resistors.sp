@@ -121,7 +121,9 @@ XRB39 rb38 rb39 vss rppd w=1u l=26.5u b=0
 XRB40 rb39 vss vss rppd w=1u l=26.5u b=0
 
 * end dummies
-XDUM1 vss vss vss rppd w=1u l=26.5u b=0 $ one unit at each end of the array
+XDUM1 vss vss vss rppd w=1u l=26.5u b=0 $ one unit at each end of each of the two rows
 XDUM2 vss vss vss rppd w=1u l=26.5u b=0 $ as XDUM1
+XDUM3 vss vss vss rppd w=1u l=26.5u b=0 $ as XDUM1
+XDUM4 vss vss vss rppd w=1u l=26.5u b=0 $ as XDUM1
 
 .ends brokaw_resistors
