@@ -16,12 +16,8 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
-* Newton from the node sets first. Where that lands off the good state, hold
-* VREF at the level where the holding source carries no current and solve
-* again. The figures print only from the good state with the source carrying
-* under 10 nA, 0.3% of the driver current.
+* Newton from the node sets. The figures print only from the good state.
 let good_state = 1
-let hold_na = 0
 let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
@@ -30,23 +26,9 @@ op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
 if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
-  alter rhold = 1
-  dc vhold 1.05 1.35 1m
-  meas dc vref_coarse_v when i(vhold)=0
-  let fine_from = vref_coarse_v - 2m
-  let fine_to = vref_coarse_v + 2m
-  dc vhold $&fine_from $&fine_to 10u
-  meas dc vref_free_v when i(vhold)=0
-  alter vhold dc = vref_free_v
-  op
-  let const.hold_na = i(vhold) * 1e9
-  let const.vref_op_v = v(vref)
-  let const.kick_op_v = v(xfix.xcore.xstartup.kick)
-end
-if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01 | abs(const.hold_na) > 10
   let const.good_state = 0
 end
-print const.vref_op_v const.kick_op_v const.hold_na const.good_state
+print const.vref_op_v const.kick_op_v const.good_state
 
 * voltage injection
 ac dec 20 0.01 1g

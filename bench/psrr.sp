@@ -7,38 +7,19 @@ Vsupply sup 0 DC {vdd} AC 1
 Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 .control
+* operating point
+* Newton from the node sets. The figures print only from the good state.
 * The flag lives in the const plot, so the AC plot can read it.
 let good = 1
-* operating point
-* Newton from the node sets first. Where that lands off the good state, hold
-* VREF at the level where the holding source carries no current and solve
-* again. The figures print only from the good state with the source carrying
-* under 10 nA, 0.3% of the driver current.
-let good = 1
-let hold_na = 0
 let vref_op_v = 0
 let kick_op_v = 0
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
 if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
-  alter rhold = 1
-  dc vhold 1.05 1.35 1m
-  meas dc vref_coarse_v when i(vhold)=0
-  let fine_from = vref_coarse_v - 2m
-  let fine_to = vref_coarse_v + 2m
-  dc vhold $&fine_from $&fine_to 10u
-  meas dc vref_free_v when i(vhold)=0
-  alter vhold dc = vref_free_v
-  op
-  let const.hold_na = i(vhold) * 1e9
-  let const.vref_op_v = v(vref)
-  let const.kick_op_v = v(xfix.xcore.xstartup.kick)
-end
-if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01 | abs(const.hold_na) > 10
   let const.good = 0
 end
-print const.vref_op_v const.kick_op_v const.hold_na const.good
+print const.vref_op_v const.kick_op_v const.good
 
 ac dec 20 10 10meg
 let rejection_db = -db(v(vref))

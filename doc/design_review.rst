@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand
 calculation only (R1 to R8). A second reading of the plan added two cases on
-the benches (C1, C2), which we checked by simulation. The table gives each
+the benches (C1, C2), which we checked by simulation. The revision after the
+first cut was reviewed again (R9 to R15). The table gives each
 failing case, its severity, the fix and the test or run that covers it. Where
 a figure is quoted it comes from the schematic in the sign-off run named in the
 README.
@@ -29,23 +30,21 @@ README.
      - With MP10 near 1 uA, PSRR of 40 dB at 10 kHz and 45 degrees of
        phase margin cannot both hold.
      - serious
-     - MP10 at five 1 uA units, Miller cap (0.55 pF) with an 80 kohm nulling
-       resistor, bias leg for VBP and VCP, decoupled to VDD. The phase margin
-       holds (50.0 degrees at ff_hot), PSRR does not (33.4 dB at ss_cold), and
-       indirect compensation is still to be built. Listed as pending.
+     - MP10 as five units, bias leg for VBP and VCP, decoupled to VDD, and
+       indirect compensation (R11), which replaced the first cut's Miller
+       capacitor.
      - brokaw_stability and psrr at every corner
    * - R3
      - A kick on VBG alone leaves the collector cascodes unbiased at
        ss_cold, so the core never starts.
      - serious
      - The start-up kicks VBG and KICKB and releases both from one sense.
-     - startup at every corner, -40 C and 125 C, from ``uic``. The 10 us
-       ramp starts the core even with the kick devices removed, so this row
-       does not show the kick working; listed as pending.
+     - startup at every corner, -40 C and 125 C, from ``uic``, and the
+       planted fault ``kick_open``, which the startup row catches at -40 C
    * - R4
      - Delta-VBE as VT ln 8 misses the model agreement row by up to 8.5 mV.
      - moderate
-     - The model must take the two-current delta-VBE. Not built yet.
+     - The model must take the two-current delta-VBE. Not built yet, listed.
      - model_agreement (pending)
    * - R5
      - The Y-side mirror pair has no headroom budget and can leave
@@ -78,11 +77,11 @@ README.
        core that never started (VREF at 0 V) or latched near VDD read as
        settled in about 10 us.
      - serious
-     - Settling is measured against VREF of a second power-up at the same
-       corner, in which the bench helps the core start. The run fails if that
-       reference is outside 1.1 to 1.3 V, if its kick is not released, or if
-       VREF never reaches the band. The trim and TC sweeps also reject any
-       sample whose kick is not released.
+     - Settling is measured against the run's own end state, which must lie
+       in 1.1 to 1.3 V with the kick released and move under 0.5 mV over its
+       last 100 us. The first cut's helped second power-up put ideal sources
+       on VBG and KICKB and was removed (R9). The trim and TC sweeps also
+       reject any sample whose kick is not released.
      - startup at every corner and both temperatures (settle 10.3 to
        10.6 us)
    * - C2
@@ -90,9 +89,63 @@ README.
        1.200 V. vref_spread measures from the trimmed value, wherever it is.
      - moderate
      - The TC bench trims each sample and fails the run if the trimmed
-       27 C VREF is more than 5 mV from 1.200 V. The range check does not
-       hold yet. Over 30 samples at typ, untrimmed VREF has a sigma of
-       26.6 mV and a mean 8.8 mV above nominal. Four sigma, the mean shift
-       and ss_cold (+6.4 mV) need about 121 mV below mid-code, and the range
-       gives 113 mV. Listed as pending.
+       27 C VREF is more than 5 mV from 1.200 V. The range itself is now a
+       row of our own at every corner (R10).
      - tc bench, 30 samples (trim error at most 3.5 mV)
+   * - R9
+     - The start-up sensed VBP, which the kick itself feeds, so the kick
+       could hold itself half on with VREF near 1.02 V.
+     - serious
+     - The sense is a copy of Q1's current from the mirror's diode side
+       (``sense`` port). The VBG kick is a follower whose gate sits a replica
+       VGS and a VBE above ground, so it lifts VBG only to about a VBE. The
+       second kick feeds the collector-cascode gate leg. A latch with VREF at
+       the rail and both NPNs saturated remains a DC state (doc/notes.md), so
+       the start from a held zero state is not met at every corner.
+     - startup at both temperature ends; own rows startup_slow and
+       startup_held with their kick rows; fault ``kick_open``. The
+       open-loop map of the operating points is not built (listed).
+   * - R10
+     - Four sigma plus the corners and a 4 mV step bound cannot both hold in
+       five bits.
+     - serious
+     - R2's segments are built of the array's one 6.88 kohm unit, two in
+       parallel for the half-unit LSB, a step of 7.9 mV. The nominal part
+       trims at code 14, so the range sits on the mismatch run's mean.
+     - own rows r2_reach_above and r2_reach_below at every corner;
+       function_corners; the per-sample trim check of the tc bench
+   * - R11
+     - PSRR is set by Y's capacitance to nodes that do not follow VDD, and
+       the Miller capacitor was one of them.
+     - moderate
+     - 1 pF from VREF into c2, nothing on Y. The cascode gate moved off VREF
+       onto two diode-connected units, because with the gate on VREF c2
+       followed VREF and the capacitor did nothing. Y's wiring coupling to
+       nets other than VDD is 10 fF in the drawn cell.
+     - psrr and psrr_stretch at every corner on the extracted cell;
+       y_coupling in the cell's own configuration; brokaw_stability
+   * - R12
+     - The R4 range did not span its own rule, and ff_hot trimmed to code 0.
+     - moderate
+     - R4 step 12.5 kohm (2.1%), fixed part 512 kohm.
+     - own rows r4_reach_above and r4_reach_below; iout_low and iout_high
+   * - R13
+     - The open-loop sweep of the operating points left VREF without its DC
+       load.
+     - moderate
+     - A replica of the divider on VREF was written into the sweep, but the
+       sweep does not converge through the good state, so the map is not
+       built.
+     - none yet (listed)
+   * - R14
+     - A large capacitor on Y slows start-up.
+     - moderate
+     - None needed: Y carries no capacitor.
+     - startup (settles in 8 to 10 us)
+   * - R15
+     - The Brokaw loop's DC gain was only 25 to 29 dB.
+     - moderate
+     - The cascode gate followed VREF through MN5, which fed VREF back into
+       both collectors. With the gate on its own diode leg the loop gain is
+       47 to 87 dB.
+     - loop bench, dc_gain_db at every corner

@@ -16,7 +16,8 @@ SENSE_CASCODE = {"w": "2u", "l": "1u", "ng": "1"}
 DRIVER = {"w": "2u", "l": "1u", "ng": "1"}
 COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
-COMPENSATION = {"w": "25.8u", "l": "25.8u"}
+LATCH_BREAKER = {"w": "2u", "l": "1u", "ng": "1"}
+COMPENSATION = {"w": "36.5u", "l": "36.5u"}
 DECOUPLING = {"w": "25.8u", "l": "25.8u"}
 RC_SEGMENTS = 20
 RC_LENGTH = 705.0
@@ -320,6 +321,7 @@ def build(out_folder):
     driver = kit_pcell(library, "pmosHV", DRIVER, f"{CELL}_driver", folder)
     collector_cascode = kit_pcell(library, "nmosHV", COLLECTOR_CASCODE, f"{CELL}_collector_cascode", folder)
     bias = kit_pcell(library, "nmosHV", BIAS_NMOS, f"{CELL}_bias", folder)
+    breaker = kit_pcell(library, "nmosHV", LATCH_BREAKER, f"{CELL}_latch_breaker", folder)
     compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
     decoupling = kit_pcell(library, "cmim", DECOUPLING, f"{CELL}_decoupling", folder)
     resistor = kit_pcell(library, "rppd", RC, f"{CELL}_rc", folder)
@@ -367,7 +369,14 @@ def build(out_folder):
         device.gate("B", "nbias", True)
         device.terminal("right", "B", drain, True)
     nmos_end = device.x + device.l + 0.68
-    d.rect(THICK_OXIDE, NMOS_X - 0.27, y_m - 0.62, nmos_end + 0.27, y_m + nmos_top + 0.62)
+
+    # Latch breaker left of the cascodes, so only vref's track grows and y's stays as it was
+    breaker_x = NMOS_X - HV_PITCH
+    device = Mos(d, breaker, LATCH_BREAKER, breaker_x, y_m)
+    d.stub("A", "vs", device.left, y_m + 0.1)
+    device.gate("B", "vref", True)
+    device.terminal("right", "B", "x1", True)
+    d.rect(THICK_OXIDE, breaker_x - 0.27, y_m - 0.62, nmos_end + 0.27, y_m + nmos_top + 0.62)
 
     # HV PMOS row of cascodes, driver units and MP11, gates down
     row = [(sense_cascode, SENSE_CASCODE, "ps", "sense", "vcp"),

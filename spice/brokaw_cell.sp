@@ -56,7 +56,7 @@ XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 * indirect compensation
 * The loop current enters Y through MN2's source, so Y carries no capacitor
 * and MP10's gate follows VDD. Bottom plate on VREF, the node the load holds.
-XCC c2 vref cap_cmim w=25.8u l=25.8u $ 1 pF, 57 deg at typ with a 320 kHz crossing
+XCC c2 vref cap_cmim w=36.5u l=36.5u $ 2 pF, 56 deg at ff_hot with a 170 kHz crossing
 
 * bias leg
 XMP11 nbias y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
@@ -85,6 +85,13 @@ XCVBP vdd vbp cap_cmim w=25.8u l=25.8u $ 1 pF, as XCVCP
 * the kick feeds.
 XMPS1 ps x1 vdd vdd sg13_lv_pmos w=1u l=10u ng=1 $ half of XMP1, 0.5 uA at 27 C
 XMPS2 sense vcp ps vdd sg13_hv_pmos w=2u l=1u ng=1 $ half of XMP2
+
+* latch breaker
+* With VREF at the rail both NPNs saturate, the mirror gets no current and
+* nothing lifts Y, which is a second DC state. XMND draws on the mirror's
+* diode side only when VREF runs 0.6 V or more above vs, so the mirror lifts
+* Y and MP10 lets go. In the good state its VGS is under 0.15 V.
+XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at ff_hot, 0.5/10 did not
 
 * cascode gate bias
 * kickb sits two VBEs and a VGS above ground, so c1 and c2 stay still when VREF

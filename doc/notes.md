@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix we kept. Figures are from the schematic unless an entry says otherwise.
+Each entry is a failure we met, with its cause and the fix we kept. The first part is from the first cut, the second from the revision that brought indirect compensation, the new start-up sense, the trim rule and the layouts. Figures are from the schematic, run with `signoff sim` at one corner, unless an entry says otherwise.
 
 ## Circuit
 
@@ -60,3 +60,27 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 **IOUT sink too low.** The fixture's diode (1.5u/8u) rested at 1.08 V at 2 uA, well under the 1.5 V the benches call for. It is now 1.3u/10u, at 1.18 V (2 uA) and 1.86 V (10 uA) at typ. With the higher sink the RNG edge in the R4 sweep stopped with "timestep too small" at 560 us. A 50 ns step limit in the sweeps and the ratio bench lets them pass.
 
 **Supply steps in the cold.** A power-up with a supply edge of 1 ns or 100 ns at typ and -40 C did not finish 300 us of simulation in 300 s. A 1 us edge and the 10 us ramp both start cleanly, and so does a 1 ms ramp at ff_hot and 125 C, where the transient operating point had found VREF near 0 V. The specification's ramp is 10 us, and faster edges were not followed further.
+
+## Revision: indirect compensation, start-up and trim
+
+**Indirect compensation did nothing with the cascode gates on VREF.** With the Miller capacitor replaced by 1 pF from VREF into c2, the power-up at typ rang between 0.5 and 1.7 V and never settled. The cascode gate (then `vcn`) was MN5's diode on VREF, so c2 followed VREF through two followers and the capacitor saw almost no voltage. The loop gain showed a flat 21 to 24 dB shelf from 300 kHz to 1 MHz and a phase jump through -180 degrees near 2 MHz. The same path is what held the first cut's DC loop gain near 29 dB (design review R15): with the gate back on VREF for a trial, the loop bench read 29 dB again, and with the gate off VREF it reads 84 to 87 dB.
+
+**A resistor-referenced cascode gate latched Y.** Moving MN5's source to a VBE plus a 720 kohm rppd drop, fed from the bias leg, gave the bias leg a local loop through Y, MP11, the drop and Q2's Early effect, and the open-loop sweep of VREF against the loop input jumped by 1 V. Feeding the leg from a copy of Q1's current removed the jump, but then the drop followed Q1's current, and the compensation capacitor fed c2's movement forward into VREF (the loop gain had a positive real part of about 4 between 3 kHz and 300 kHz). A 2 pF capacitor on the gate fixed the AC but slowed the gate at power-up, so at ff_hot VBG overtook c1, Q1 saturated and the core latched with VREF at the rail. The gate now sits on MN5 over two diode-connected units (vs about 1.0 V hot to 1.5 V cold, 2/gm about 70 kohm). The loop crosses once at 290 to 330 kHz with 45 to 62 degrees, and PSRR at 10 kHz is 69 to 80 dB.
+
+**Latch with VREF at the rail.** With the cascode gate fixed, a second DC state exists: VREF at the rail, VBG above c1, both NPNs saturated, no current into the mirror, so Y has no pull-up and MP10 stays on. The 10 us ramp avoids it at every corner and temperature end. A start from all-zero nodes with the supply already at full reaches it, and so does Newton at ff_hot. Three attempts are recorded:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | NMOS follower from VREF lifting vs when VREF runs high | no effect, the follower drops 1.3 V at the latch |
+| 2 | weak PMOS from VDD to Y and to the bias leg, gated by the sense node | held-zero start fixed at ff_hot, slow ramp stuck with the kick on at every corner (VBG kicked to 0.61 V gives Q1 only 30 nA, under the release) |
+| 3 | a fortieth of a bias unit from VDD into Y (XMPL, 19 nA) | held-zero and slow starts fixed at typ and ss_cold, but the 10 us ramp then latched at 125 C at every corner, so it was taken out |
+
+The design stays without these devices. The start-up rows from a held zero state are listed as unmet, and the AC benches take their operating point as below.
+
+**AC operating point.** The first cut took it from ngspice's transient fallback, which crawls in the cold. Node sets alone now reach the good state at typ and ss_cold. At ff_hot Newton, gmin stepping and the transient fallback all land on the latch, even with node sets at the exact good-state values. Where the first Newton solve misses, the bench holds VREF through 1e15 H, sweeps the holding source to find the level where it carries no current, and solves there. The figures print only if the source then carries under 10 nA (0.07 nA at ff_hot). A supply sweep from 0 V also reaches the good state at ff_hot, but ngspice's AC does not start from a DC sweep's last point.
+
+**Start-up kick too weak for the cascode leg.** With the kick into the new cascode-gate leg through the first cut's 40 um long device, the leg could not lift c1 above VBG during the ramp at ff_hot. The kick device is now 4 um long.
+
+**Open-loop operating-point map.** The DC sweep of the loop input with VREF on a divider replica stopped with "timestep too small" at the good state, where VREF moves by over 1 V within 0.1 mV of input. A 2 mV step and a reversed sweep both failed. Not built (listed).
+
+**Trim ranges.** R2's segments are now built of the array's one unit (6.88 kohm, two in parallel for the half-unit LSB), so the step is 7.9 mV at every corner, and the nominal part trims at code 14 so that the range is centred on the mismatch run's mean. R4's step went from 9 kohm to 12 kohm, which left ff_hot 3.6% from its end of the range, and then to 12.5 kohm (2.1%), with the fixed part at 512 kohm.
