@@ -11,7 +11,7 @@ CONFIGS := signoff/brokaw_cell.toml signoff/brokaw_resistors.toml signoff/fulcra
 CORNERS := typ ss_cold ff_hot
 CORNER ?= typ
 
-.PHONY: sim tables trim layout test pytest signoff pending check-corner venv
+.PHONY: sim tables trim layout test pytest signoff pending check-corner venv crossings
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
@@ -54,3 +54,12 @@ signoff: venv layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossing corners, outside CI
+CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold ss_passives_fast ff_passives_slow
+CROSSING_BENCHES := function trim loop vtoi_loop psrr startup
+crossings: venv layout
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --corner $$corner \
+			--out build/crossings/$$bench.$$corner 2>&1 | head -1; \
+	done; done

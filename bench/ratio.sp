@@ -3,16 +3,17 @@
 .include bench/fixture.sp
 
 * RNG low until 140 us, then high (the fixture's sweep, two states)
-Vsupply sup 0 PWL(0 0 10u {vdd})
+Vsupply sup 0 PWL(0 0 50u {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1 sweep=2 slot=40u start=100u
 
 .control
+option rshunt=1e12
 save v(vref) i(v.xfix.xbench.vmeter) v(xfix.xbench.xcore.xstartup.kick)
 let worst = 0
 let bad = 0
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
-  tran 0.1u 180u 0 50n uic
+  tran 0.5u 180u 0 0.2u uic
   meas tran low avg i(v.xfix.xbench.vmeter) from=138u to=140u
   meas tran high avg i(v.xfix.xbench.vmeter) from=178u to=180u
   meas tran vref_level avg v(vref) from=138u to=140u

@@ -9,14 +9,14 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
-tran 0.1u 600u uic
+tran 0.1u 300u uic
 wrdata startup_vref.txt v(vref)
 
 * end state, the reference for settling
 * Two windows 100 us apart must agree, so a core still moving is no reference.
-meas tran vref_end_v avg v(vref) from=580u to=600u
-meas tran vref_early_v avg v(vref) from=480u to=500u
-meas tran kick_end_v max v(xfix.xbench.xcore.xstartup.kick) from=580u to=600u
+meas tran vref_end_v avg v(vref) from=280u to=300u
+meas tran vref_early_v avg v(vref) from=180u to=200u
+meas tran kick_end_v max v(xfix.xbench.xcore.xstartup.kick) from=280u to=300u
 meas tran vref_peak_v max v(vref)
 .endc
 .end

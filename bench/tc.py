@@ -23,14 +23,14 @@ REPEAT_MV = 0.3
 TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 # supply steps: end of each hold and its level
 HOLDS = [(100e-6, 3.3), (140e-6, 3.0), (180e-6, 3.6)]
-SUPPLY = "PWL(0 0 10u 3.3 100u 3.3 105u 3.0 140u 3.0 145u 3.6 180u 3.6)"
+SUPPLY = "PWL(0 0 50u 3.3 100u 3.3 105u 3.0 140u 3.0 145u 3.6 180u 3.6)"
 
 
 def temperatures(env, code: int) -> dict:
     """VREF by (temperature, supply) at one R2 code."""
     control, tags = [], {}
     for i, temp in enumerate(TEMPS):
-        control += [f"option temp={temp}", f"tran 0.1u {HOLDS[-1][0]:.9g} uic"]
+        control += [f"option temp={temp} rshunt=1e12", f"tran 0.5u {HOLDS[-1][0]:.9g} uic"]
         for j, (end, vdd) in enumerate(HOLDS):
             tag = f"t{i}_v{j}"
             tags[tag] = (temp, vdd)

@@ -18,7 +18,9 @@ IOUT_HIGH = 10e-6
 
 def search_r4(env, r2_code: int) -> dict:
     # state = 2 * R4 code + RNG
-    states = sweep(env, "r4", f"r2code={r2_code} r4code=0 range=0 sweep=2")
+    # The RNG edges stop the run with "timestep too small" unless the step
+    # stays under 50 ns.
+    states = sweep(env, "r4", f"r2code={r2_code} r4code=0 range=0 sweep=2", max_step="50n")
     iout = {code: (states[2 * code][1], states[2 * code + 1][1]) for code in range(16)}
     errors = {code: (low / IOUT_LOW - 1, high / IOUT_HIGH - 1) for code, (low, high) in iout.items()}
     code = minimax_code(errors)

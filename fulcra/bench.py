@@ -104,13 +104,16 @@ def simulate(env: dict, name: str, text: str, tags: list) -> dict:
     return results(log, tags)
 
 
-POWER_UP = "PWL(0 0 10u {vdd})"
+# The sweeps ramp the supply over 50 us, not the 10 us of the start-up
+# bench: some mismatch samples stop at "timestep too small" at Q1 near 9 us
+# of a 10 us ramp. A 1 Tohm shunt on every node helps the same way.
+POWER_UP = "PWL(0 0 50u {vdd})"
 
 
-def sweep(env: dict, name: str, fixture: str, states: int = 32) -> dict:
+def sweep(env: dict, name: str, fixture: str, states: int = 32, max_step: str = "0.5u") -> dict:
     """VREF and IOUT of each state of one trim sweep at 27 C, by state number."""
     ends = slot_ends(states)
-    control = ["option temp=27", f"tran 0.1u {ends[-1]:.9g} 0 50n uic"]
+    control = ["option temp=27 rshunt=1e12", f"tran 0.5u {ends[-1]:.9g} 0 {max_step} uic"]
     tags = [f"s{n}" for n in range(states)]
     for tag, end in zip(tags, ends):
         control += sample(tag, end)
