@@ -20,7 +20,8 @@ def main() -> int:
     except (OSError, KeyError, NgspiceError, MapError) as exc:
         print(f"opmap_states: {exc}", file=sys.stderr)
         return 1
-    print(f"crossings = {max(found['crossings_rising'], found['crossings_falling'])}")
+    print(f"released_states = {max(found['released_rising'], found['released_falling'])}")
+    print(f"released_states_least = {min(found['released_rising'], found['released_falling'])}")
     print(f"crossings_rising = {found['crossings_rising']}")
     print(f"crossings_falling = {found['crossings_falling']}")
     print(f"kick_at_crossing_v = {found['kick_at_crossing_v']:.4g}")

@@ -8,11 +8,13 @@ Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 .control
 * operating point
-* Newton from the node sets. The figures print only from the good state.
+* Newton from the node sets, with gmin and source stepping, then at most a
+* 10 us transient from them. The figures print only from the good state.
 * The flag lives in the const plot, so the AC plot can read it.
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
+optran 1 1 1 100n 10u 0
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

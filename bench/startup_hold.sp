@@ -10,10 +10,10 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
 .control
 * The slow ramp stops with "timestep too small" at Q1 near 1.5 V of supply
-* without a 1 Tohm shunt on every node and a 0.5 us step limit.
+* without a 1 Tohm shunt on every node and a 0.2 us step limit.
 option rshunt=1e12
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
-tran 1u 2.5m 0 0.5u uic
+tran 1u 2.5m 0 0.2u uic
 meas tran slow_vref_v avg v(vref) from=2.45m to=2.5m
 meas tran slow_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=2.45m to=2.5m
 

@@ -7,12 +7,13 @@ class MapError(ValueError):
     pass
 
 
-def states(loop_input, vref, kick, low_input=0.5):
+def states(loop_input, vref, kick, low_input=0.5, released_v=0.01):
     """Crossings of VREF with the input, and the kick at each and below low_input.
 
     Returns the crossing count of the rising and the falling half of the sweep,
-    the highest kick voltage at any crossing, and the lowest kick voltage
-    while the input is under low_input.
+    how many of each have the kick released (at most released_v), the highest
+    kick voltage at any crossing, and the lowest kick voltage while the input
+    is under low_input.
     """
     x = np.asarray(loop_input, dtype=float)
     v = np.asarray(vref, dtype=float)
@@ -27,16 +28,22 @@ def states(loop_input, vref, kick, low_input=0.5):
 
     error = v - x
     found = {"rising": 0, "falling": 0}
+    released = {"rising": 0, "falling": 0}
     kicks = []
     for i in np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:])):
-        found["rising" if i < top else "falling"] += 1
+        half = "rising" if i < top else "falling"
+        found[half] += 1
         kicks.append(max(k[i], k[i + 1]))
+        if kicks[-1] <= released_v:
+            released[half] += 1
     low = x < low_input
     if not low.any():
         raise MapError(f"the input never goes under {low_input} V")
     return {
         "crossings_rising": found["rising"],
         "crossings_falling": found["falling"],
+        "released_rising": released["rising"],
+        "released_falling": released["falling"],
         "kick_at_crossing_v": max(kicks) if kicks else float("nan"),
         "kick_low_v": float(k[low].min()),
     }

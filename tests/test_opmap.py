@@ -18,6 +18,7 @@ def test_one_good_state_known_answer():
     assert found["crossings_rising"] == 1
     assert found["crossings_falling"] == 1
     assert found["kick_at_crossing_v"] == 0.0
+    assert (found["released_rising"], found["released_falling"]) == (1, 1)
     assert found["kick_low_v"] == pytest.approx(3.3)
 
 
@@ -26,7 +27,14 @@ def test_a_second_state_with_the_kick_on():
     kick = np.where(SWEEP < 0.75, 3.3, 0.0)
     found = states(SWEEP, vref, kick)
     assert found["crossings_rising"] >= 2
+    assert found["released_rising"] == 1
     assert found["kick_at_crossing_v"] == pytest.approx(3.3)
+
+
+def test_a_second_released_state_is_counted():
+    vref = transfer(SWEEP) * (SWEEP > 0.3) + 0.9 * SWEEP * (SWEEP <= 0.3)
+    found = states(SWEEP, vref, np.zeros(SWEEP.size))
+    assert found["released_rising"] >= 2
 
 
 def test_kick_released_low_is_reported():

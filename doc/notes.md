@@ -67,7 +67,7 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 
 **A resistor-referenced cascode gate latched Y.** Moving MN5's source to a VBE plus a 720 kohm rppd drop, fed from the bias leg, gave the bias leg a local loop through Y, MP11, the drop and Q2's Early effect, and the open-loop sweep of VREF against the loop input jumped by 1 V. Feeding the leg from a copy of Q1's current removed the jump, but then the drop followed Q1's current, and the compensation capacitor fed c2's movement forward into VREF (the loop gain had a positive real part of about 4 between 3 kHz and 300 kHz). A 2 pF capacitor on the gate fixed the AC but slowed the gate at power-up, so at ff_hot VBG overtook c1, Q1 saturated and the core latched with VREF at the rail. The gate now sits on MN5 over two diode-connected units (vs about 1.0 V hot to 1.5 V cold, 2/gm about 70 kohm). The loop crosses once at 290 to 330 kHz with 45 to 62 degrees, and PSRR at 10 kHz is 69 to 80 dB.
 
-**Latch with VREF at the rail.** With the cascode gate fixed, a second DC state exists: VREF at the rail, VBG above c1, both NPNs saturated, no current into the mirror, so Y has no pull-up and MP10 stays on. The 10 us ramp avoids it at every corner and temperature end. A start from all-zero nodes with the supply already at full reaches it, and so does Newton at ff_hot. Three attempts are recorded:
+**Latch with VREF at the rail.** With the cascode gate fixed, a second DC state existed: VREF at the rail, VBG above c1, both NPNs saturated, no current into the mirror, so Y has no pull-up and MP10 stays on. The 10 us ramp avoids it at every corner and temperature end. A start from all-zero nodes with the supply already at full reaches it, and so does Newton at ff_hot. Three attempts are recorded:
 
 | attempt | change | result |
 |---|---|---|
@@ -75,9 +75,15 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 | 2 | weak PMOS from VDD to Y and to the bias leg, gated by the sense node | held-zero start fixed at ff_hot, slow ramp stuck with the kick on at every corner (VBG kicked to 0.61 V gives Q1 only 30 nA, under the release) |
 | 3 | a fortieth of a bias unit from VDD into Y (XMPL, 19 nA) | held-zero and slow starts fixed at typ and ss_cold, but the 10 us ramp then latched at 125 C at every corner, so it was taken out |
 
-The design stays without these devices. The start-up rows from a held zero state are listed as unmet, and the AC benches take their operating point as below.
+The fourth attempt is kept: XMND, an HV NMOS from the mirror's diode side to vs with its gate on VREF, conducts only when VREF runs 0.6 V or more above vs. It then draws current through the mirror, which lifts Y, and MP10 lets go. At W/L 0.5/10 it left the latch at ff_hot, at W/L 2 it removes it. In the good state its VGS is under 0.15 V, and VREF moves by under 10 uV with it in place. The held-zero and slow starts then reach the good state at every corner, and Newton finds the good state from the node sets at every corner too.
 
-**AC operating point.** The first cut took it from ngspice's transient fallback, which crawls in the cold. Node sets alone now reach the good state at typ and ss_cold. At ff_hot Newton, gmin stepping and the transient fallback all land on the latch, even with node sets at the exact good-state values. Where the first Newton solve misses, the bench holds VREF through 1e15 H, sweeps the holding source to find the level where it carries no current, and solves there. The figures print only if the source then carries under 10 nA (0.07 nA at ff_hot). A supply sweep from 0 V also reaches the good state at ff_hot, but ngspice's AC does not start from a DC sweep's last point.
+**AC operating point.** The first cut took it from ngspice's transient fallback, which crawls in the cold. While the latch existed, Newton, gmin stepping and the transient fallback all landed on it at ff_hot, even with node sets at the exact good-state values. A bench that held VREF through 1e15 H at the level where the holding source carried no current did reach the good state, and was dropped once XMND removed the latch. Node sets alone now serve at every sign-off corner. At the crossing with ss, 3.6 V and -40 C the Newton solve took gmin stepping and about 6 minutes to reach the good state.
+
+**Compensation capacitor at ff_hot.** With 1 pF into c2 the phase margin at ff_hot was 45.0 degrees (typ 56, ss_cold 62), on the limit. 1.5 pF gave 51.7 and 2 pF gives 56.0, with PSRR at 10 kHz still 64 to 79 dB, so the capacitor is 2 pF.
+
+**Slow ramp stops in the solver.** The 2 ms supply ramp stopped with "timestep too small" at Q1 near 1.5 V of supply (0.93 ms), where the NPNs begin to conduct while saturated. A 0.5 us step limit alone did not help at typ. A 1 Tohm shunt on every node (`rshunt`) lets all three corners finish, and draws 1 pA at 1 V.
+
+**CPU time of the sign-off.** The first full run of this revision had used 155 CPU-minutes before it reached the ratio bench. The TC bench's temperature runs were the bulk, about 7 minutes a mismatch sample with a 0.1 us step, and 4 of the 30 samples stopped at "timestep too small" near 9 us into the 10 us supply ramp. The trim, TC and ratio benches now ramp the supply over 50 us (the start-up bench keeps the specification's 10 us), step at 0.5 us (the R4 sweep keeps its 50 ns limit for the RNG edges) and shunt every node with 1 Tohm. A TC sample then takes about 38 CPU-seconds, and all 31 runs at typ pass. Operating points over temperature were tried as a cheaper route: single `op` runs failed at one of 15 points at ff_hot, and a nested DC sweep of supply and temperature stopped partway.
 
 **Start-up kick too weak for the cascode leg.** With the kick into the new cascode-gate leg through the first cut's 40 um long device, the leg could not lift c1 above VBG during the ramp at ff_hot. The kick device is now 4 um long.
 
