@@ -100,11 +100,12 @@ README.
        (``sense`` port). The VBG kick is a follower whose gate sits a replica
        VGS and a VBE above ground, so it lifts VBG only to about a VBE. The
        second kick feeds the collector-cascode gate leg. A latch with VREF at
-       the rail and both NPNs saturated remains a DC state (doc/notes.md), so
-       the start from a held zero state is not met at every corner.
+       the rail and both NPNs saturated, found on the way, is removed by
+       XMND, which draws on the mirror's diode side when VREF runs high.
      - startup at both temperature ends; own rows startup_slow and
-       startup_held with their kick rows; fault ``kick_open``. The
-       open-loop map of the operating points is not built (listed).
+       startup_held with their kick rows at every corner and both
+       temperature ends; the operating-point map (R13); fault
+       ``kick_open``, caught by startup_held
    * - R10
      - Four sigma plus the corners and a 4 mV step bound cannot both hold in
        five bits.
@@ -118,10 +119,11 @@ README.
      - PSRR is set by Y's capacitance to nodes that do not follow VDD, and
        the Miller capacitor was one of them.
      - moderate
-     - 1 pF from VREF into c2, nothing on Y. The cascode gate moved off VREF
+     - 2 pF from VREF into c2, nothing on Y. The cascode gate moved off VREF
        onto two diode-connected units, because with the gate on VREF c2
        followed VREF and the capacitor did nothing. Y's wiring coupling to
-       nets other than VDD is 10 fF in the drawn cell.
+       nets other than VDD is 10.6 fF in the drawn cell. PSRR at 10 kHz is
+       64.3 dB at ss_cold.
      - psrr and psrr_stretch at every corner on the extracted cell;
        y_coupling in the cell's own configuration; brokaw_stability
    * - R12
@@ -133,19 +135,22 @@ README.
      - The open-loop sweep of the operating points left VREF without its DC
        load.
      - moderate
-     - A replica of the divider on VREF was written into the sweep, but the
-       sweep does not converge through the good state, so the map is not
-       built.
-     - none yet (listed)
+     - The map loads VREF with a second resistor array. A DC sweep does not
+       converge where VREF falls by a volt within 0.1 mV of input, so the
+       loop input is swept up and down in a 3 ms transient. Exactly one
+       equilibrium in each direction has the kick released; at -40 C two
+       more have it held on.
+     - own rows opmap_released and opmap_good at every corner, both
+       temperature ends, 3.0 and 3.6 V
    * - R14
      - A large capacitor on Y slows start-up.
      - moderate
      - None needed: Y carries no capacitor.
-     - startup (settles in 8 to 10 us)
+     - startup (settles in 8.2 to 11.1 us)
    * - R15
      - The Brokaw loop's DC gain was only 25 to 29 dB.
      - moderate
      - The cascode gate followed VREF through MN5, which fed VREF back into
-       both collectors. With the gate on its own diode leg the loop gain is
-       47 to 87 dB.
+       both collectors. With the gate on its own diode leg the loop gain at
+       DC is 49 to 89 dB.
      - loop bench, dc_gain_db at every corner

@@ -75,7 +75,7 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 | 2 | weak PMOS from VDD to Y and to the bias leg, gated by the sense node | held-zero start fixed at ff_hot, slow ramp stuck with the kick on at every corner (VBG kicked to 0.61 V gives Q1 only 30 nA, under the release) |
 | 3 | a fortieth of a bias unit from VDD into Y (XMPL, 19 nA) | held-zero and slow starts fixed at typ and ss_cold, but the 10 us ramp then latched at 125 C at every corner, so it was taken out |
 
-The fourth attempt is kept: XMND, an HV NMOS from the mirror's diode side to vs with its gate on VREF, conducts only when VREF runs 0.6 V or more above vs. It then draws current through the mirror, which lifts Y, and MP10 lets go. At W/L 0.5/10 it left the latch at ff_hot, at W/L 2 it removes it. In the good state its VGS is under 0.15 V, and VREF moves by under 10 uV with it in place. The held-zero and slow starts then reach the good state at every corner, and Newton finds the good state from the node sets at every corner too.
+The fourth attempt is kept (in the netlist as XMND): XMND, an HV NMOS from the mirror's diode side to vs with its gate on VREF, conducts only when VREF runs 0.6 V or more above vs. It then draws current through the mirror, which lifts Y, and MP10 lets go. At W/L 0.5/10 it left the latch at ff_hot, at W/L 2 it removes it. In the good state its VGS is under 0.15 V, and VREF moves by under 10 uV with it in place. The held-zero and slow starts then reach the good state at every corner, and Newton finds the good state from the node sets at every corner too.
 
 **AC operating point.** The first cut took it from ngspice's transient fallback, which crawls in the cold. While the latch existed, Newton, gmin stepping and the transient fallback all landed on it at ff_hot, even with node sets at the exact good-state values. A bench that held VREF through 1e15 H at the level where the holding source carried no current did reach the good state, and was dropped once XMND removed the latch. Node sets alone now serve at every sign-off corner. At the crossing with ss, 3.6 V and -40 C the Newton solve took gmin stepping and about 6 minutes to reach the good state.
 
@@ -87,6 +87,8 @@ The fourth attempt is kept: XMND, an HV NMOS from the mirror's diode side to vs 
 
 **Start-up kick too weak for the cascode leg.** With the kick into the new cascode-gate leg through the first cut's 40 um long device, the leg could not lift c1 above VBG during the ramp at ff_hot. The kick device is now 4 um long.
 
-**Open-loop operating-point map.** The DC sweep of the loop input with VREF on a divider replica stopped with "timestep too small" at the good state, where VREF moves by over 1 V within 0.1 mV of input. A 2 mV step and a reversed sweep both failed. Not built (listed).
+**Open-loop operating-point map.** The DC sweep of the loop input with VREF on a divider replica stopped with "timestep too small" at the good state, where VREF falls by over 1 V within 0.1 mV of input. A 2 mV step, a 1 mV step and a reversed sweep all failed. The map now sweeps the input up and down again in a 3 ms transient. The loop's slow open-loop response makes the crossings lag (1.225 V rising and 1.141 V falling at typ, for a 1.185 V equilibrium), so the map counts the equilibria and reads the kick at each, and takes no voltage from it. At -40 C the rising sweep meets VREF three times, twice with the kick held on, once released. The first version of the row asked for one equilibrium in all and failed there, so it now asks for exactly one with the kick released.
+
+**Planted kick fault aimed at the wrong row.** With the start-up inverter's pull-up on a misnamed net, the core never starts at -40 C. Aimed at the startup row, the fault was not caught: the settling script stops on a reference outside 1.1 to 1.3 V and prints no figure, and a crash is no catch. The fault now aims at startup_held, whose VREF figure is printed whatever the state (0.015 V with the fault at typ and -40 C, in a run by hand). The sign-off run reports it caught.
 
 **Trim ranges.** R2's segments are now built of the array's one unit (6.88 kohm, two in parallel for the half-unit LSB), so the step is 7.9 mV at every corner, and the nominal part trims at code 14 so that the range is centred on the mismatch run's mean. R4's step went from 9 kohm to 12 kohm, which left ff_hot 3.6% from its end of the range, and then to 12.5 kohm (2.1%), with the fixed part at 512 kohm.
