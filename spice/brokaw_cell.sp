@@ -69,11 +69,11 @@ XMPB1 pb vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, so VBP copies the m
 XMPB2 vbp vcp pb vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
 
 * VCP with wide-swing offset
-* The resistor drop sets the LV mirror VSD to about 0.3 V, which keeps
+* The resistor drop sets the LV mirror VSD to about 0.25 V, which keeps
 * the LV pair saturated and the Y node at high impedance. It is rppd like the
 * divider that sets the leg current, so the drop holds over corners and
 * temperature. With rhigh it fell to 0.17 V at ff_hot.
-XRC vdd pc vss rppd w=0.5u l=705u b=0 $ 358 kohm, VSD 0.28 to 0.31 V at the corners
+XRC vdd pc vss rppd w=0.5u l=705u b=0 $ 358 kohm, VSD 0.24 to 0.28 V at the corners
 XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2, so its VSG cancels the cascode's
 
 * bias decoupling

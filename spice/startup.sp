@@ -1,8 +1,8 @@
-* startup: kicks VBG and the bias leg until Q1 carries current
+* startup: kicks VBG and the cascode gates until Q1 carries current
 .subckt startup vdd vss sense vbg kickb
 
 * release reference
-XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 $ 0.45 uA at every corner
+XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 $ 0.46 uA at typ, the start-up's whole current asleep
 XRR pr nr vss rhigh w=0.5u l=368u b=0 $ 1 Mohm
 XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1
 XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=12u ng=1 $ 0.15 uA, releases at 0.3 uA of Q1 current

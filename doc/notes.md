@@ -92,3 +92,18 @@ The fourth attempt is kept (in the netlist as XMND): XMND, an HV NMOS from the m
 **Planted kick fault aimed at the wrong row.** With the start-up inverter's pull-up on a misnamed net, the core never starts at -40 C. Aimed at the startup row, the fault was not caught: the settling script stops on a reference outside 1.1 to 1.3 V and prints no figure, and a crash is no catch. The fault now aims at startup_held, whose VREF figure is printed whatever the state (0.015 V with the fault at typ and -40 C, in a run by hand). The sign-off run reports it caught.
 
 **Trim ranges.** R2's segments are now built of the array's one unit (6.88 kohm, two in parallel for the half-unit LSB), so the step is 7.9 mV at every corner, and the nominal part trims at code 14 so that the range is centred on the mismatch run's mean. R4's step went from 9 kohm to 12 kohm, which left ff_hot 3.6% from its end of the range, and then to 12.5 kohm (2.1%), with the fixed part at 512 kohm.
+
+## Crossing runs
+
+Each block's shortest bench at the crossings that the specification's ranges allow beyond the three sign-off corners (`make crossings`, configuration `bench/crossings.toml`), with `brokaw_cell` and `brokaw_resistors` extracted. They were run once, outside CI, on the final circuit and with the bench settings of this revision, and stopped at about 20 minutes with the runs below unfinished. Passives are res, cap and hbt together.
+
+| Corner | function VREF, Q1 VCB | trim error, R2 and R4 codes | loop margin | V-to-I margin | PSRR 10 kHz | start-up settle |
+|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.1916 V, 0.48 V | 0.82 mV, 15 and 12 | 70.2 deg | 88.4 deg | 66.2 dB | 9.7 us |
+| ss, 3.0 V, 125 C, wcs | 1.1868 V, 0.05 V | 0.73 mV, 15 and 12 | no operating point in 15 min | same | same | 8.9 us |
+| ff, 3.0 V, 125 C, bcs | 1.1733 V, 0.04 V | 3.04 mV, 14 and 2 | no operating point in 15 min | not run | not run | not run |
+| ff, 3.6 V, -40 C, bcs | not run | not run | not run | not run | not run | not run |
+| ss, 3.0 V, -40 C, bcs | not run | not run | not run | not run | not run | not run |
+| ff, 3.6 V, 125 C, wcs | not run | not run | not run | not run | not run | not run |
+
+Every figure that was reached meets its row. At 125 C with a 3.0 V supply the AC benches found no operating point: Newton from the node sets, gmin stepping and source stepping failed, and ngspice's transient fallback was still running after 15 minutes, although it was asked for 10 us. The trim runs at 27 C whatever the corner's temperature. These cases are listed in `signoff/pending`.
