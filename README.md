@@ -68,7 +68,7 @@ make test               # pytest, then signoff run on every configuration, then 
 
 Both make their own Python venv (numpy, scipy, matplotlib, pytest, gdstk) in `.venv` on first use. `make layout` draws both blocks into `build/gds`, `make tables` writes the gm/ID, current-density and npn13G2 VBE tables to `build/tables`, `make trim CORNER=typ` prints both trim codes with the trimmed VREF and IOUT, and `make crossings` runs each block's shortest bench at six crossing corners outside CI.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took CI_WALL of wall time and CI_CPU CPU-minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 20 minutes 22 seconds of wall time and 126 CPU-minutes (run at commit cd66158, which reproduced every figure of the table above). A machine with 2 cores would need about 65 minutes.
 
 ## Layout of the repository
 
