@@ -79,6 +79,8 @@ def coupling(text: str, cell: str, node: str) -> dict:
             totals[other] = totals.get(other, 0.0) + value
     if not any(words[0][0].lower() == "c" for words in body):
         raise NetlistError(f"{cell} holds no capacitor: not an extracted netlist")
+    if not totals:
+        raise NetlistError(f"no capacitor on net {node}: its wiring was not extracted")
     return totals
 
 

@@ -4,23 +4,23 @@
 * release reference
 XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 $ 0.46 uA at typ, the start-up's whole current asleep
 XRR pr nr vss rhigh w=0.5u l=368u b=0 $ 1 Mohm
-XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input, XMNR2 at three times its L takes a third
 XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=12u ng=1 $ 0.15 uA, releases at 0.3 uA of Q1 current
 
 * release inverter
-XMPI kick sense vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
-XMNI kick sense vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+XMPI kick sense vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small, drives two gates and 1 Mohm
+XMNI kick sense vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ as XMPI
 
 * VBG kick limit
 * The follower's gate sits one replica VGS and one VBE above ground, so the
 * kick lifts VBG to about a VBE, short of the good state, where Q2's eight
 * units outrun Q1 and Y falls.
-XRK kick clamp vss rhigh w=0.5u l=368u b=0 $ 1 Mohm, about 2 uA while kicking
+XRK kick clamp vss rhigh w=0.5u l=368u b=0 $ 1 Mohm, about 1.5 uA at typ while kicking
 XMKC clamp clamp qc vss sg13_hv_nmos w=0.5u l=2u ng=1 $ replica of XMK1
 XQC qc qc vss vss npn13G2 Nx=1 selft=0 $ one unit, as Q1
 
 * kicks
-XMK1 vdd clamp vbg vss sg13_hv_nmos w=0.5u l=2u ng=1
+XMK1 vdd clamp vbg vss sg13_hv_nmos w=0.5u l=2u ng=1 $ as XMKC, so their VGS cancel
 XMK2 vdd kick kickb vss sg13_hv_nmos w=0.5u l=4u ng=1 $ lifts the cascode gates clear of VBG while kicking
 
 .ends startup

@@ -39,3 +39,10 @@ def test_wrong_node_or_schematic():
     schematic = "\n".join(line for line in text.splitlines() if not line.startswith(("Cw", "+")))
     with pytest.raises(NetlistError, match="no capacitor"):
         coupling(schematic, "small", "y")
+
+
+def test_net_without_capacitor_fails():
+    text = (CASES / "extracted_small.spice").read_text()
+    with pytest.raises(NetlistError, match="no capacitor on net"):
+        coupling(text.replace("Cw0 y vdd", "Cw0 out vdd").replace("Cw1 out y", "Cw1 out vss")
+                 .replace("Cw2 vss y", "Cw2 vss out").replace("Cw3 y out", "Cw3 vss out"), "small", "y")
