@@ -11,7 +11,7 @@ CONFIGS := signoff/brokaw_cell.toml signoff/brokaw_resistors.toml signoff/fulcra
 CORNERS := typ ss_cold ff_hot
 CORNER ?= typ
 
-.PHONY: sim tables trim layout test pytest signoff pending check-corner venv crossings
+.PHONY: sim tables trim model layout test pytest signoff pending check-corner venv crossings
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
@@ -34,6 +34,12 @@ tables: venv
 # R2 and R4 codes with the trimmed VREF and IOUT, at 27 C
 trim: check-corner venv layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# model fitted from block benches at one corner, compiled, and run against the
+# transistors; the model card and curves land in the run folder
+model: check-corner venv layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@echo "model card: build/model/$(CORNER)/spec/model/$(CORNER)/fulcra_model.lib"
 
 # drawn blocks into build/gds
 layout: venv

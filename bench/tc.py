@@ -14,8 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.bench import VREF_TARGET, deck, environment, results, sample, search_r2  # noqa: E402
-from fulcra.ngspice import NgspiceError, run  # noqa: E402
+from fulcra.bench import VREF_TARGET, environment, search_r2, temperatures  # noqa: E402
+from fulcra.ngspice import NgspiceError  # noqa: E402
 from fulcra.tc import box_tc_ppm, spread_mv  # noqa: E402
 
 TRIM_LIMIT_MV = 5.0
@@ -26,27 +26,11 @@ HOLDS = [(100e-6, 3.3), (140e-6, 3.0), (180e-6, 3.6)]
 SUPPLY = "PWL(0 0 50u 3.3 100u 3.3 105u 3.0 140u 3.0 145u 3.6 180u 3.6)"
 
 
-def temperatures(env, code: int) -> dict:
-    """VREF by (temperature, supply) at one R2 code."""
-    control, tags = [], {}
-    for i, temp in enumerate(TEMPS):
-        control += [f"option temp={temp} rshunt=1e12", f"tran 0.5u {HOLDS[-1][0]:.9g} uic"]
-        for j, (end, vdd) in enumerate(HOLDS):
-            tag = f"t{i}_v{j}"
-            tags[tag] = (temp, vdd)
-            control += sample(tag, end)
-    text = deck(env, "FULCRA VREF over temperature and supply", SUPPLY,
-                f"r2code={code} r4code=8 range=0 edge=1", control)
-    log = run(text, env["folder"] / "temperature", name="temperature")
-    found = results(log, list(tags))
-    return {tags[tag]: found[tag][0] for tag in tags}
-
-
 def main() -> int:
     try:
         env = environment()
         code, swept = search_r2(env)
-        vref = temperatures(env, code)
+        vref = temperatures(env, code, TEMPS, HOLDS, SUPPLY)
         corner_vdd = min((v for _, v in HOLDS), key=lambda v: abs(v - env["vdd"]))
         if abs(corner_vdd - env["vdd"]) > 1e-6:
             raise NgspiceError(f"corner supply {env['vdd']} V is not one of the stepped levels")

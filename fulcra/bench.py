@@ -122,6 +122,23 @@ def sweep(env: dict, name: str, fixture: str, states: int = 32, max_step: str = 
     return {n: found[f"s{n}"] for n in range(states)}
 
 
+def temperatures(env: dict, code: int, temps: list, holds: list, supply: str, name: str = "temperature") -> dict:
+    """VREF by (temperature, supply) at one R2 code: one power-up transient per
+    temperature, the supply stepped through holds of (end time, level)."""
+    control, tags = [], {}
+    for i, temp in enumerate(temps):
+        control += [f"option temp={temp} rshunt=1e12", f"tran 0.5u {holds[-1][0]:.9g} uic"]
+        for j, (end, vdd) in enumerate(holds):
+            tag = f"t{i}_v{j}"
+            tags[tag] = (temp, vdd)
+            control += sample(tag, end)
+    text = deck(env, "FULCRA VREF over temperature and supply", supply,
+                f"r2code={code} r4code=8 range=0 edge=1", control)
+    log = run(text, env["folder"] / name, name=name)
+    found = results(log, list(tags))
+    return {tags[tag]: found[tag][0] for tag in tags}
+
+
 def search_r2(env: dict) -> tuple:
     """R2 code nearest 1.200 V at 27 C, and VREF of every code."""
     states = sweep(env, "r2", "r2code=0 r4code=8 range=0 sweep=1")

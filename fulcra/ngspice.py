@@ -24,11 +24,10 @@ def ngspice_dir() -> Path:
     return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def spiceinit_text() -> str:
+def spiceinit_text(extra_osdi=()) -> str:
     osdi_dir = ngspice_dir() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        path = osdi_dir / name
+    for path in [osdi_dir / name for name in OSDI] + [Path(p) for p in extra_osdi]:
         if not path.is_file():
             raise NgspiceError(f"OSDI model missing: {path}")
         lines.append(f"osdi {path}")
@@ -57,11 +56,11 @@ def fatal_line(text: str):
     return None
 
 
-def run(deck: str, folder, name: str = "run", timeout: float = 600) -> str:
+def run(deck: str, folder, name: str = "run", timeout: float = 600, extra_osdi=()) -> str:
     """Write folder/.spiceinit and folder/{name}.cir, run ngspice -b, return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / ".spiceinit").write_text(spiceinit_text(extra_osdi))
     (folder / f"{name}.cir").write_text(deck if deck.endswith("\n") else deck + "\n")
     log = folder / f"{name}.log"
     try:
