@@ -11,7 +11,7 @@ CONFIGS := signoff/brokaw_cell.toml signoff/brokaw_resistors.toml signoff/fulcra
 CORNERS := typ ss_cold ff_hot
 CORNER ?= typ
 
-.PHONY: sim tables trim model layout test pytest signoff pending check-corner venv crossings
+.PHONY: sim tables trim model yield layout test pytest signoff pending check-corner venv crossings
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
@@ -40,6 +40,11 @@ trim: check-corner venv layout
 model: check-corner venv layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	@echo "model card: build/model/$(CORNER)/spec/model/$(CORNER)/fulcra_model.lib"
+
+# 10,000-draw trim yield on the model, from a whole sign-off run of $(CONFIG)
+RUN ?= build/signoff/fulcra
+yield: venv
+	$(PYTHON) -m fulcra.trim_yield $(RUN) doc
 
 # drawn blocks into build/gds
 layout: venv
