@@ -44,8 +44,11 @@ README.
    * - R4
      - Delta-VBE as VT ln 8 misses the model agreement row by up to 8.5 mV.
      - moderate
-     - The model must take the two-current delta-VBE. Not built yet, listed.
-     - model_agreement (pending)
+     - The model takes n(T) = NF (1 + TNF dT) from a unit's delta-VBE at two
+       currents, simulated at each corner by the model bench, so delta-VBE is
+       n(T) VT ln 8 with the fitted TNF.
+     - model_agreement at every corner (the model bench, on the extracted
+       core), and the planted fault ``trim_bits_swapped``, which it catches
    * - R5
      - The Y-side mirror pair has no headroom budget and can leave
        saturation at the temperature ends.

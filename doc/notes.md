@@ -93,6 +93,22 @@ The fourth attempt is kept (in the netlist as XMND): XMND, an HV NMOS from the m
 
 **Trim ranges.** R2's segments are now built of the array's one unit (6.88 kohm, two in parallel for the half-unit LSB), so the step is 7.9 mV at every corner, and the nominal part trims at code 14 so that the range is centred on the mismatch run's mean. R4's step went from 9 kohm to 12 kohm, which left ff_hot 3.6% from its end of the range, and then to 12.5 kohm (2.1%), with the fixed part at 512 kohm.
 
+## Model
+
+The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
+
+**Resistor array as units and one switch resistance.** The first fit took R2 as whole units, code/2 units shorted, plus one on-resistance a closed switch. The model stayed within 0.17 mV of the transistors at typ and ss_cold, but was 1.62 mV above them at ff_hot and 125 C. At that point R2 itself was 0.4% lower in the circuit than in the fit (173.0 against 173.7 kohm at code 14), while VBE1 and delta-VBE matched to 0.1 mV. The cause is the LV trim switches: an open one leaks past its segment at fast and hot corners, and a closed one sends gate tunnelling current (about 3.5 nA at ff_hot) down every segment below it. The second effect made the one-hot codes read up to 66 ohm high even at -40 C, which no per-bit resistance can fit; a fit with a resistance and a leakage for each bit left 330 ohm at code 31. The model now walks the string from its grounded end, with one on-resistance, one gate current and one subthreshold leakage law (falling with the switch's source voltage) for the five identical switches. R2 at the bench's seven codes then fits within 12 ohm at ff_hot.
+
+**Mirror gate current.** With R2 right, the model was 0.91 mV below the transistors at ff_hot and 125 C. Device currents in that run showed Q2 running 0.21% below Q1. The thin-oxide LV PMOS gates on the mirror's diode node (MP1, MP3, MPN1 and MPS1) send 2.1 nA into it, so the cascode passes that much less to the mirror, and the mirror's own ratio error from the drain voltages adds another 1 nA. The model now takes one LV PMOS unit's gate current over temperature from a device bench, times the 3.5 units on the node. The mirror's ratio error is not modelled.
+
+| Model, by hand on the extracted core | typ | ss_cold | ff_hot |
+|---|---|---|---|
+| units and one switch resistance | 0.17 mV | 0.16 mV | 1.62 mV |
+| switch string, no mirror gate current | 0.45 mV | 0.17 mV | 0.91 mV |
+| switch string and mirror gate current | 0.19 mV | 0.22 mV | 0.36 mV |
+
+The switch gate current and leakage are the circuit's, and the transistors' rows include them. The mirror's gate current raises VREF at hot by about 0.6 mV at ff_hot, which is part of the vref_tc figure there.
+
 ## Crossing runs
 
 Each block's shortest bench at the crossings that the specification's ranges allow beyond the three sign-off corners (`make crossings`, configuration `bench/crossings.toml`), with `brokaw_cell` and `brokaw_resistors` extracted. They were run once, outside CI, on the final circuit and with the bench settings of this revision, and stopped at about 20 minutes with the runs below unfinished. Passives are res, cap and hbt together.
