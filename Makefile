@@ -11,7 +11,7 @@ CONFIGS := signoff/brokaw_cell.toml signoff/brokaw_resistors.toml signoff/fulcra
 CORNERS := typ ss_cold ff_hot
 CORNER ?= typ
 
-.PHONY: sim tables trim model yield layout test pytest signoff pending check-corner venv crossings
+.PHONY: sim tables trim model yield datasheet layout test pytest signoff pending check-corner venv crossings
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
@@ -45,6 +45,10 @@ model: check-corner venv layout
 RUN ?= build/signoff/fulcra
 yield: venv
 	$(PYTHON) -m fulcra.trim_yield $(RUN) doc
+
+# datasheet from the same sign-off run and its own curves at the three corners
+datasheet: venv layout
+	$(PYTHON) -m fulcra.datasheet --run $(RUN)
 
 # drawn blocks into build/gds
 layout: venv

@@ -1,0 +1,37 @@
+* FULCRA supply rejection over frequency, for the datasheet
+.include spice/fulcra.sp
+.include bench/fixture.sp
+.include bench/good_state.sp
+
+Vsupply sup 0 DC {vdd} AC 1
+Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+* As in the sign-off's PSRR bench: the curve is written only from the good state.
+let good = 1
+let vref_op_v = 0
+let kick_op_v = 0
+optran 1 1 1 100n 10u 0
+op
+let const.vref_op_v = v(vref)
+let const.kick_op_v = v(xfix.xcore.xstartup.kick)
+if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
+  let const.good = 0
+end
+print const.vref_op_v const.kick_op_v const.good
+
+ac dec 20 10 10meg
+let rejection_db = -db(v(vref))
+meas ac rejection_10k find rejection_db at=10k
+if const.good = 1
+  let psrr_10k_db = rejection_10k
+  let psrr_worst_db = vecmin(rejection_db)
+  print psrr_10k_db psrr_worst_db
+  wrdata psrr.txt rejection_db
+end
+.endc
+.end
