@@ -1,5 +1,6 @@
 """Layout of the Brokaw cell: python3 layout/brokaw_cell.py build/gds"""
 
+import datetime
 import os
 import subprocess
 import sys
@@ -477,7 +478,8 @@ def build(out_folder):
         d.pin(METAL2, max((x0 + x1) / 2, x0 + MIN_TRACK / 2), d.tracks[("B", net)], net, 0.2)
 
     os.makedirs(out_folder, exist_ok=True)
-    library.write_gds(os.path.join(out_folder, CELL + ".gds"))
+    # fixed time stamp, so that the same drawing gives the same file
+    library.write_gds(os.path.join(out_folder, CELL + ".gds"), timestamp=datetime.datetime(1970, 1, 1))
 
 
 if __name__ == "__main__":

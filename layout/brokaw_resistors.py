@@ -1,5 +1,6 @@
 """Layout of the Brokaw resistor array: python3 layout/brokaw_resistors.py build/gds"""
 
+import datetime
 import os
 import subprocess
 import sys
@@ -434,7 +435,8 @@ def build(out_folder):
     for item in top.references + top.labels:
         item.origin = (item.origin[0] + shift[0], item.origin[1] + shift[1])
 
-    library.write_gds(os.path.join(out_folder, CELL + ".gds"))
+    # fixed time stamp, so that the same drawing gives the same file
+    library.write_gds(os.path.join(out_folder, CELL + ".gds"), timestamp=datetime.datetime(1970, 1, 1))
 
 
 if __name__ == "__main__":

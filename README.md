@@ -19,7 +19,7 @@ The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's c
 
 ## Results
 
-Run `make signoff` (every configuration in `signoff/`, `signoff run` on each) on 2026-12-25 at commit aaf932b. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run `make signoff` (every configuration in `signoff/`, `signoff run` on each) on 2026-12-25 at commit ac713c3, which ended SIGNOFF PASS for all three configurations. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Run `make signoff` (every configuration in `signoff/`, `signoff run` on each) on
 | brokaw_stability | at least 45 deg | 56.4 deg | ff_hot | met |
 | vtoi_stability | at least 45 deg | 80.2 deg | ff_hot | met |
 | iq | at most 20 uA | 13.1 uA | typ | met |
-| model_agreement | at most 2 mV | none | | no model yet, pending |
+| model_agreement, Verilog-A model against the transistors | at most 2 mV | 0.36 mV | ff_hot, 125 C | met |
 
 The project's own rows, in the same run:
 
@@ -53,7 +53,9 @@ The project's own rows, in the same run:
 
 The reach limits follow the trim rule: four sigma of the untrimmed spread (the first cut's 30-sample run, 26.6 mV sigma and a mean 8.8 mV above nominal) and one step for R2, half of the 4.6% IOUT mismatch span and one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 173 kHz, with 49 to 89 dB of loop gain at DC. PSRR is at least 17.3 dB at any frequency from 10 Hz to 10 MHz. VREF peaks at 1.73 V during the 10 us ramp, and the start-up draws 0.46 uA asleep.
 
-The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations, `signoff/brokaw_cell.toml` (area 11984 um2, wiring capacitance of Y to nets other than VDD 10.6 fF against the 150 fF budget; the row reads the extracted wiring only, so the device capacitance at Y is not in it) and `signoff/brokaw_resistors.toml` (area 9765 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS, and a misnamed start-up inverter net fails the held-zero start-up row. What is not met or not built is listed in `signoff/pending`, with its reason.
+The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations, `signoff/brokaw_cell.toml` (area 11984 um2, wiring capacitance of Y to nets other than VDD 10.6 fF against the 150 fF budget; the row reads the extracted wiring only, so the device capacitance at Y is not in it) and `signoff/brokaw_resistors.toml` (area 9765 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS, a misnamed start-up inverter net fails the held-zero start-up row, and R2 trim bits 0 and 1 swapped at the top level fail the model row (10.7 mV at ff_hot), which no transistor row sees because the trim search only finds the same values in another order. What is not met or not built is listed in `signoff/pending`, with its reason.
+
+The model row compares `model/fulcra.va`, fitted at each corner from block benches, with the transistors at the trimmed R2 code over -40 to 125 C: 0.19, 0.22 and 0.36 mV at typ, ss_cold and ff_hot. On the model, `make yield` trimmed 9995 of 10,000 mismatch-like draws within 5 mV of 1.200 V, with a median TC of 12.4 ppm/C and 99.99% of draws at or below 60 ppm/C, failures included (`doc/yield.md`, from the same run). The datasheet is `doc/datasheet.md`.
 
 | Brokaw cell | Resistor array |
 |---|---|
@@ -68,7 +70,15 @@ make test               # pytest, then signoff run on every configuration, then 
 
 Both make their own Python venv (numpy, scipy, matplotlib, pytest, gdstk) in `.venv` on first use. `make layout` draws both blocks into `build/gds`, `make tables` writes the gm/ID, current-density and npn13G2 VBE tables to `build/tables`, `make trim CORNER=typ` prints both trim codes with the trimmed VREF and IOUT, and `make crossings` runs each block's shortest bench at six crossing corners outside CI.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 20 minutes 22 seconds of wall time and 126 CPU-minutes (run at commit cd66158, which reproduced every figure of the table above). A machine with 2 cores would need about 65 minutes.
+```
+make model CORNER=typ                      # fit, compile and check the Verilog-A model at one corner
+make yield RUN=build/signoff/fulcra        # 10,000-draw trim yield on the model, into doc/yield.md
+make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, from a whole sign-off run
+```
+
+`make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
+
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 20 minutes 22 seconds of wall time and 126 CPU-minutes (run at commit cd66158, which reproduced every figure of the table above). A machine with 2 cores would need about 65 minutes.
 
 ## Layout of the repository
 
@@ -77,10 +87,11 @@ The project needs `signoff`, the machine's sign-off command, together with ngspi
 | `spice/` | one hand-written subcircuit per block, and `fulcra.sp` with `fulcra_core` and the product top `fulcra` |
 | `layout/` | one gdstk script per drawn block, and the script that draws the layout pictures |
 | `bench/` | ngspice decks, the fixture every bench shares, the command benches and post scripts, and the crossing configuration |
-| `fulcra/` | measurement code: ngspice runs, trim search, box TC, settling, loop margin, operating-point map, node capacitance, tables |
+| `model/` | the Verilog-A model, `fulcra.va` |
+| `fulcra/` | measurement code: ngspice runs, trim search, box TC, settling, loop margin, operating-point map, node capacitance, tables, the model's fit and equations, the trim yield, the datasheet |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes and layout pictures |
+| `doc/` | datasheet and its plots, trim yield, design review table, design notes and layout pictures |
 
 ## Benches
 
@@ -97,3 +108,4 @@ Every bench powers FULCRA through 10 ohm, drives the pins from `vdd_logic` throu
 | `startup_hold` | power-up from a 2 ms ramp, and from all-zero nodes with the supply at full |
 | `opmap` | the Brokaw loop open at its pair, VREF on a replica of the divider, the loop input swept up and down; counts the equilibria with the kick released |
 | `iq` | supply current less IOUT from a transient, and the start-up's own current asleep |
+| `model` | block benches, the model's fit, OpenVAF, the model in ngspice and the transistors at the trimmed R2 code over -40 to 125 C; the largest VREF difference |
