@@ -2,10 +2,10 @@
 .subckt startup vdd vss sense vbg kickb
 
 * release reference
-XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=200u ng=1 $ 0.23 uA at typ, the start-up's whole current asleep
+XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 $ 0.46 uA at typ, the start-up's whole current asleep
 XRR pr nr vss rhigh w=0.5u l=368u b=0 $ 1 Mohm
-XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input, XMNR2 at 1.7 times its L takes 0.6
-XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=6.7u ng=1 $ 0.14 uA, releases near 0.3 uA of Q1 current
+XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input, XMNR2 at three times its L takes a third
+XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=12u ng=1 $ 0.15 uA, releases at 0.3 uA of Q1 current
 
 * release inverter
 XMPI kick sense vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small, drives two gates and 1 Mohm

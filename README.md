@@ -51,7 +51,7 @@ The project's own rows, in the same run:
 | startup_held, VREF from a zero state at full supply | 1.1 to 1.3 V, kick released | 1.1734 V | ff_hot, 125 C | met |
 | opmap_released and opmap_good, equilibria with the kick released | exactly one in each sweep direction | 1 | every corner, both temperature ends, 3.0 and 3.6 V | met |
 
-The reach limits follow the trim rule: four sigma of the untrimmed spread (the first cut's 30-sample run, 26.6 mV sigma and a mean 8.8 mV above nominal) and one step for R2, half of the 4.6% IOUT mismatch span and one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 173 kHz, with 49 to 89 dB of loop gain at DC. PSRR is at least 17.3 dB at any frequency from 10 Hz to 10 MHz. VREF peaks at 1.73 V during the 10 us ramp, and the start-up draws 0.23 uA asleep (0.46 uA before its reference PMOS was made 200 um long, `doc/notes.md`).
+The reach limits follow the trim rule: four sigma of the untrimmed spread (the first cut's 30-sample run, 26.6 mV sigma and a mean 8.8 mV above nominal) and one step for R2, half of the 4.6% IOUT mismatch span and one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 173 kHz, with 49 to 89 dB of loop gain at DC. PSRR is at least 17.3 dB at any frequency from 10 Hz to 10 MHz. VREF peaks at 1.73 V during the 10 us ramp, and the start-up draws 0.46 uA asleep.
 
 The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations, `signoff/brokaw_cell.toml` (area 11984 um2, wiring capacitance of Y to nets other than VDD 10.6 fF against the 150 fF budget; the row reads the extracted wiring only, so the device capacitance at Y is not in it) and `signoff/brokaw_resistors.toml` (area 9765 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS, a misnamed start-up inverter net fails the held-zero start-up row, and R2 trim bits 0 and 1 swapped at the top level fail the model row (10.7 mV at ff_hot), which no transistor row sees because the trim search only finds the same values in another order. What is not met or not built is listed in `signoff/pending`, with its reason.
 
