@@ -37,7 +37,7 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 
 **R4 range at the resistor corners.** The R4 search picks code 0 at ff_hot (IOUT 0.6% low) and code 14 at ss_cold, so the 16 codes only just span the rppd corners. The rows pass, but a mismatch sample at ff_hot can fall off the end of the range. Not fixed yet.
 
-**Start-up sleep current.** The start-up's reference leg and sense drew about 0.75 uA in the powered state when the start-up was designed, against 0.3 uA in the current budget. That figure was not measured again after this session's bias changes. The iq row passes (13.8 uA at typ) and the excess is not fixed yet.
+**Start-up sleep current.** The start-up's reference leg draws 0.46 uA at typ (iq bench), against 0.3 uA in the current budget, and is not mended. First attempt: two of the 100 um long PMOS in series gave 0.23 uA, but the held-zero start at ss and 125 C stopped at "timestep too small" 1 ns in, at the cascode-gate leg's npn. Second attempt: one PMOS of 200 um, with XMNR2 at 6.7 um instead of 12 um to keep the release sink near 0.14 uA, gave 0.23 uA, and the start-up, both startup_hold starts and the operating-point map met their rows at every corner in runs by hand. In the clean-clone CI run that followed, the loop bench at typ found no operating point (Newton, gmin and source stepping failed, and the transient fallback stopped at "timestep too small" after about 30 minutes). With node sets added for the two start-up reference nodes the loop bench passed at every corner, but then the PSRR bench at typ found no operating point and the V-to-I loop bench at typ was still in its transient fallback after 10 minutes. The change was reverted, so the start-up is as in the sign-off runs of this revision. A third attempt needs an operating-point solve for the AC benches that does not hang on the node sets.
 
 **Start-up kick not exercised.** With both kick devices (XMK1, XMK2) deleted from a copy of the netlist, the core still reached its good state in the start-up bench's 10 us ramp at typ, ss_cold and ff_hot, at -40 C and 125 C. The ramp itself starts the core, so the startup row cannot show that the kick works. The transient operating point with the supply switched on at once found VREF near 0 V at ff_hot, so a zero state may exist where the kick is needed. A bench that starts from that state is still to be written.
 
