@@ -19,7 +19,7 @@ The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's c
 
 ## Results
 
-Run `make signoff` (every configuration in `signoff/`, `signoff run` on each) on 2026-12-25 at commit ac713c3, which ended SIGNOFF PASS for all three configurations. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at commit 3c5f298, whose `make test` ran `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for all three. An earlier `make signoff` at commit ac713c3, with the same circuits, gave the same figures. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The reach limits follow the trim rule: four sigma of the untrimmed spread (the f
 
 The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations, `signoff/brokaw_cell.toml` (area 11984 um2, wiring capacitance of Y to nets other than VDD 10.6 fF against the 150 fF budget; the row reads the extracted wiring only, so the device capacitance at Y is not in it) and `signoff/brokaw_resistors.toml` (area 9765 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS, a misnamed start-up inverter net fails the held-zero start-up row, and R2 trim bits 0 and 1 swapped at the top level fail the model row (10.7 mV at ff_hot), which no transistor row sees because the trim search only finds the same values in another order. What is not met or not built is listed in `signoff/pending`, with its reason.
 
-The model row compares `model/fulcra.va`, fitted at each corner from block benches, with the transistors at the trimmed R2 code over -40 to 125 C: 0.19, 0.22 and 0.36 mV at typ, ss_cold and ff_hot. On the model, `make yield` trimmed 9995 of 10,000 mismatch-like draws within 5 mV of 1.200 V, with a median TC of 12.4 ppm/C and 99.99% of draws at or below 60 ppm/C, failures included (`doc/yield.md`, from the same run). The datasheet is `doc/datasheet.md`.
+The model row compares `model/fulcra.va`, fitted at each corner from block benches, with the transistors at the trimmed R2 code over -40 to 125 C: 0.19, 0.22 and 0.36 mV at typ, ss_cold and ff_hot. On the model, `make yield` trimmed 9995 of 10,000 mismatch-like draws within 5 mV of 1.200 V, with a median TC of 12.4 ppm/C and 99.99% of draws at or below 60 ppm/C, failures included (`doc/yield.md`, from the same run). The datasheet, `doc/datasheet.md`, comes from the same run and its own curve benches.
 
 | Brokaw cell | Resistor array |
 |---|---|
@@ -78,7 +78,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 20 minutes 22 seconds of wall time and 126 CPU-minutes (run at commit cd66158, which reproduced every figure of the table above). A machine with 2 cores would need about 65 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 14 minutes 38 seconds of wall time and 95 CPU-minutes (run at commit 3c5f298, the run of the table above; the commit after it changes only the README, the datasheet and the yield record). A machine with 2 cores would need about 48 minutes.
 
 ## Layout of the repository
 
