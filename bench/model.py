@@ -1,7 +1,7 @@
 """Verilog-A model against the transistors at one corner.
 
-Block benches (npn13G2 units, the mirror's gate current, brokaw_resistors and
-v_to_i at each code) give the parameters; the model is compiled and run at the
+Block benches (npn13G2 units, the mirror's gate current, brokaw_resistors at
+seven R2 codes and v_to_i at every R4 code) give the parameters; the model is compiled and run at the
 trimmed R2 code of the transistors, and the largest VREF difference over -40 to
 125 C is the figure. The fitted model card and curves stay in the run folder.
 """
