@@ -36,7 +36,7 @@ def blocks(env: dict, vdd: float) -> dict:
 
 def simulate_model(env: dict, params: dict, code: int, vdd: float, vdd_logic: float) -> np.ndarray:
     osdi = model.compile_model(env["folder"] / "openvaf")
-    text = model.model_deck(params, code, vdd, vdd_logic, TEMPS)
+    text = model.model_deck(env["header"], params, code, vdd, vdd_logic, TEMPS)
     log = run(text, env["folder"] / "model", name="model", extra_osdi=[osdi])
     values = figures(log, required=[f"model_vref_t{i}" for i in range(len(TEMPS))])
     return np.array([values[f"model_vref_t{i}"] for i in range(len(TEMPS))])

@@ -458,13 +458,20 @@ def model_card(params: dict) -> str:
     return "\n".join(lines)
 
 
-def model_deck(params: dict, r2_code: int, vdd: float, vdd_logic: float, temps) -> str:
-    """The model in the bench's load, VREF at each temperature."""
-    lines = ["* FULCRA Verilog-A model, VREF over temperature", ".option reltol=1e-6 vntol=1e-9", model_card(params),
+def model_deck(header: Path, params: dict, r2_code: int, vdd: float, vdd_logic: float, temps) -> str:
+    """The model in the transistor benches' fixture: supply through 10 ohm, pins through
+    1 kohm, 2 pF and a comparator gate on VREF, IOUT into the diode-connected sink."""
+    lines = ["* FULCRA Verilog-A model, VREF over temperature", f".include {header}",
+             ".option reltol=1e-6 vntol=1e-9", model_card(params),
              "Nfulcra vdd 0 vref iout rng r2_0 r2_1 r2_2 r2_3 r2_4 r4_0 r4_1 r4_2 r4_3 fulcra_model",
-             f"Vsupply vdd 0 {vdd}", "Vrange rng 0 0", "Vsink iout 0 1.2"]
-    lines += [f"Vr2_{k} r2_{k} 0 {vdd_logic * ((r2_code >> k) & 1)}" for k in range(R2_BITS)]
-    lines += [f"Vr4_{k} r4_{k} 0 {vdd_logic * ((8 >> k) & 1)}" for k in range(R4_BITS)]
+             f"Vsupply sup 0 {vdd}", "Rsupply sup vdd 10", "Vrange range 0 0", "Rrange range rng 1k",
+             "XCload vref 0 cap_cmim w=36.5u l=36.5u",
+             "XMcomparator 0 vref 0 0 sg13_hv_nmos w=2u l=1u ng=1",
+             "XMsink iout iout 0 0 sg13_hv_nmos w=1.3u l=10u ng=1"]
+    for name, width, code in (("r2", R2_BITS, r2_code), ("r4", R4_BITS, 8)):
+        for k in range(width):
+            lines += [f"V{name}_{k} drive_{name}_{k} 0 {vdd_logic * ((code >> k) & 1)}",
+                      f"R{name}_{k} drive_{name}_{k} {name}_{k} 1k"]
     lines += [".control"]
     for i, temp in enumerate(temps):
         lines += [f"option temp={temp}", "op", f'echo "model_vref_t{i} = $&v(vref)"']

@@ -233,3 +233,11 @@ def test_model_card_holds_every_parameter_and_count():
     assert card.startswith(".model fulcra_model fulcra")
     for name in list(params()) + list(model.UNIT_COUNTS):
         assert f"+ {name}=" in card
+
+
+def test_model_deck_uses_the_fixture_source_impedance_and_loads():
+    deck = model.model_deck(Path("header.spice"), params(), 14, 3.3, 1.2, [27])
+    assert "Rsupply sup vdd 10" in deck
+    assert "XMsink iout iout 0 0 sg13_hv_nmos" in deck
+    assert "Rr2_1 drive_r2_1 r2_1 1k" in deck and "Vr2_1 drive_r2_1 0 1.2" in deck
+    assert "Vr2_0 drive_r2_0 0 0.0" in deck
