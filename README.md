@@ -19,7 +19,7 @@ The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's c
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at commit 3c5f298, whose `make test` ran `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for all three. An earlier `make signoff` at commit ac713c3, with the same circuits, gave the same figures. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at commit 20ab929, whose `make test` ran `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for all three. Earlier runs at commits ac713c3 and 3c5f298, with the same circuits, gave the same figures. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks. The sign-off reports each row as "on the schematic" because three blocks are not drawn. Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 14 minutes 38 seconds of wall time and 95 CPU-minutes (run at commit 3c5f298, the run of the table above; the commits after it change only the README, the datasheet, the yield record and a docstring of the model bench). A machine with 2 cores would need about 48 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 18 minutes 44 seconds of wall time and 121 CPU-minutes (run at commit 20ab929, the run of the table above; the commits after it change only the README, the datasheet and the yield record). An earlier clean-clone run at 3c5f298 took 95 CPU-minutes; the cause of the difference was not looked into. A machine with 2 cores would need about 61 minutes.
 
 ## Layout of the repository
 

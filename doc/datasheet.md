@@ -2,7 +2,7 @@
 
 FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a 1.200 V reference (VREF) and a sourced bias current (IOUT) of 2 uA or 10 uA, selected by RNG, from a 3.0 to 3.6 V supply at -40 to 125 C. The trim and range pins take 1.2 V logic, and there is no logic inside.
 
-This document was written by `python3 -m fulcra.datasheet --run /work/ci3/build/signoff/fulcra` at commit 3c5f298 with local changes. Its electrical tables come from the sign-off run `signoff run signoff/fulcra.toml` in `/work/ci3/build/signoff/fulcra`, dated 2026-12-25 18:25 UTC by the file time of its report (the report holds no time stamp), at commit 3c5f298, with the verdict SIGNOFF PASS.
+This document was written by `python3 -m fulcra.datasheet --run /work/ci3/build/signoff/fulcra` at commit 20ab929 with local changes. Its electrical tables come from the sign-off run `signoff run signoff/fulcra.toml` in `/work/ci3/build/signoff/fulcra`, dated 2026-12-25 19:11 UTC by the file time of its report (the report holds no time stamp), at commit 20ab929, with the verdict SIGNOFF PASS.
 
 ## Pins
 
