@@ -50,10 +50,15 @@ yield: venv
 datasheet: venv layout
 	$(PYTHON) -m fulcra.datasheet --run $(RUN)
 
-# drawn blocks into build/gds
+# drawn blocks into build/gds, and the Brokaw cell's extracted netlist with
+# the NPNs' self-heating off, as in the schematic
 layout: venv
 	$(PYTHON) layout/brokaw_cell.py build/gds
 	$(PYTHON) layout/brokaw_resistors.py build/gds
+	$(EXTRACT)
+
+EXTRACT := signoff extract signoff/brokaw_cell.toml brokaw_cell && \
+	$(PYTHON) -m fulcra.extracted build/extracted/brokaw_cell.spice build/extracted/brokaw_cell.selft.spice
 
 test: pytest signoff pending
 

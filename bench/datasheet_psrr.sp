@@ -1,7 +1,6 @@
 * FULCRA supply rejection over frequency, for the datasheet
 .include spice/fulcra.sp
 .include bench/fixture.sp
-.include bench/good_state.sp
 
 Vsupply sup 0 DC {vdd} AC 1
 Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
@@ -15,7 +14,7 @@ set wr_vecnames
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
-optran 1 1 1 100n 10u 0
+option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

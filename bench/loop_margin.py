@@ -27,6 +27,7 @@ def main() -> int:
     print(f"crossings = {found['crossings']}")
     print(f"unity_hz = {found['unity_hz']:.6g}")
     print(f"dc_gain_db = {found['dc_gain_db']:.3f}")
+    print(f"dc_return = {found['dc_return']:.4g}")
     return 0
 
 

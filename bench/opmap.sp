@@ -2,7 +2,7 @@
 .include spice/fulcra.sp
 .include bench/fixture.sp
 
-Vsupply sup 0 {vdd}
+Vsupply sup 0 PWL(0 0 1u {vdd})
 Xfix sup vref vsns vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 * loop input and load
@@ -10,7 +10,7 @@ Xfix sup vref vsns vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 * its DC load is the one it has with the loop closed. A DC sweep stops with
 * "timestep too small" where VREF falls by a volt within 0.1 mV of input, so
 * the input is swept up and down again in a slow transient instead.
-Vsense vsns 0 PWL(0 0 1.5m 1.5 3m 0)
+Vsense vsns 0 PWL(0 0 0.75m 1.5 1.5m 0)
 Xreplica vref replica_vbg replica_e1 replica_e2 0 0 0 0 0 0 brokaw_resistors
 
 .control
@@ -18,7 +18,9 @@ set wr_singlescale
 set wr_vecnames
 option rshunt=1e12
 save v(vref) v(vsns) v(xfix.xcore.xstartup.kick)
-tran 1u 3m 0 1u
+* The sweep starts from all-zero nodes as the supply steps up in 1 us, so
+* from a dead bias leg too.
+tran 1u 1.5m 0 1u uic
 wrdata opmap.txt v(vsns) v(vref) v(xfix.xcore.xstartup.kick)
 .endc
 .end

@@ -1,7 +1,6 @@
 * FULCRA V-to-I loop: phase margin with Tian's probe at the vr4/vfb pair
 .include spice/fulcra.sp
 .include bench/fixture.sp
-.include bench/good_state.sp
 
 Vsupply sup 0 {vdd}
 Xfix sup vref vref vr4 vfb iout fixture_core r2code=16 r4code=8 range=0
@@ -10,21 +9,21 @@ Xfix sup vref vref vr4 vfb iout fixture_core r2code=16 r4code=8 range=0
 * Vprobe carries the voltage injection, Iprobe the current injection.
 Vprobe vfb vr4 DC 0 AC 1
 Iprobe 0 vfb DC 0 AC 0
-.nodeset v(vfb)=1.2 v(vr4)=1.2
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * operating point
-* Newton from the node sets, with gmin and source stepping, then at most a
-* 10 us transient from them. The figures print only from the good state.
+* ngspice's own solve, no node sets. The 1 Tohm shunt on every node keeps
+* Newton off the nodes that float while their devices are off. The figures
+* print only from the good state.
 let good_state = 1
 let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
 let kick_op_v = 0
-optran 1 1 1 100n 10u 0
+option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

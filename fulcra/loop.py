@@ -10,6 +10,9 @@ class LoopError(ValueError):
 def margins(frequency, gain) -> dict:
     """Worst phase margin over all 0 dB crossings, with the crossings, DC gain and first crossing.
 
+    dc_return is the real part of the return ratio at the lowest frequency,
+    sign kept: a loop with a right-half-plane pole starts negative.
+
     gain is the complex loop gain (return ratio) at each frequency. The margin at
     a crossing is 180 degrees plus its phase folded into -360 to 0.
     """
@@ -42,4 +45,5 @@ def margins(frequency, gain) -> dict:
         "crossings": len(found),
         "unity_hz": found[0][0],
         "dc_gain_db": float(db[0]),
+        "dc_return": float(t[0].real),
     }

@@ -2,16 +2,20 @@
 
 import datetime
 import os
-import subprocess
 import sys
 
 import gdstk
+
+from drawing import (ACTIV, CONT, CUTS, GATPOLY, METAL1, METAL2, METAL3, METAL5, METALS, NWELL, PIN_DATATYPE,
+                     PSD, THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, kit_pcell)
 
 CELL = "brokaw_cell"
 
 # Device sizes
 NPN_CELL = "npn13G2"
 LV_UNIT = {"w": "1u", "l": "10u", "ng": "1"}
+LEG_COPY = {"w": "0.6u", "l": "3u", "ng": "1"}
+SENSE_COPY = {"w": "0.3u", "l": "3u", "ng": "1"}
 CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 SENSE_CASCODE = {"w": "2u", "l": "1u", "ng": "1"}
 DRIVER = {"w": "2u", "l": "1u", "ng": "1"}
@@ -20,8 +24,8 @@ BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
 LATCH_BREAKER = {"w": "2u", "l": "1u", "ng": "1"}
 COMPENSATION = {"w": "36.5u", "l": "36.5u"}
 DECOUPLING = {"w": "25.8u", "l": "25.8u"}
-RC_SEGMENTS = 20
-RC_LENGTH = 705.0
+RC_SEGMENTS = 4
+RC_LENGTH = 100.0
 RC = {"w": "0.5u", "l": f"{RC_LENGTH / RC_SEGMENTS:g}u", "b": "0",
       "NumberOfSegments": str(RC_SEGMENTS), "SegmentConnection": "Serial"}
 
@@ -32,15 +36,18 @@ NPN_PITCH = (6.7, 7.11)
 RING_GAP = 1.0
 
 # LV mirror units as (drain, gate), bottom row first, between two dummy
-# columns. Every device but the sense copy is two units placed point-symmetric
-# about the centre unit.
+# columns. MP1 and MP3 are point-symmetric about the centre column, which holds
+# both units of MPB1.
 LV_PATTERN = [
-    [("a2", "x1"), ("pb", "vbp"), ("a1", "x1")],
-    [("pn", "x1"), ("ps", "x1"), ("pn", "x1")],
     [("a1", "x1"), ("pb", "vbp"), ("a2", "x1")],
+    [("a2", "x1"), ("pb", "vbp"), ("a1", "x1")],
 ]
 LV_X = 2.5
 LV_GAP = 0.92
+
+# Small copies of the mirror's diode side as (size, drain, gate), right of the
+# group in its bottom row, so that their drains reach channel C without a riser
+COPIES = [(LEG_COPY, "pl", "x1"), (LEG_COPY, "pn", "x1"), (SENSE_COPY, "ps", "x1")]
 
 # Rows above the array
 HV_PITCH = 3.0
@@ -59,48 +66,6 @@ MIN_TRACK = 1.0
 CONTACT = 0.16
 CONTACT_PITCH = 0.5
 STUB_CLEARANCE = 0.45
-PIN_DATATYPE = 2
-
-# Layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
-CUTS = [VIA1, VIA2, VIA3, VIA4]
-
-PCELL_SCRIPT = """
-import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-parameters = dict(item.split("=", 1) for item in params.split(","))
-for key in ("NumberOfSegments",):
-    if key in parameters:
-        parameters[key] = int(parameters[key])
-proxy = layout.create_cell(device, "SG13_dev", parameters)
-static = layout.convert_cell_to_static(proxy.cell_index())
-layout.delete_cell(proxy.cell_index())
-layout.cell(static).name = name
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(out, options)
-"""
-
-
 class Drawing:
     def __init__(self, top):
         self.top = top
@@ -176,23 +141,6 @@ class Drawing:
     def pin(self, layer, x, y, name, size=0.3):
         self.rect((layer[0], PIN_DATATYPE), x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         self.top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=PIN_DATATYPE))
-
-
-def kit_pcell(library, device, parameters, name, folder):
-    """One kit PCell written by KLayout and read back as a gdstk cell."""
-    os.makedirs(folder, exist_ok=True)
-    script = os.path.join(folder, "pcell.py")
-    with open(script, "w") as handle:
-        handle.write(PCELL_SCRIPT)
-    out = os.path.join(folder, name + ".gds")
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    text = ",".join(f"{key}={value}" for key, value in parameters.items())
-    subprocess.run(["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={text}", "-rd", f"out={out}",
-                    "-rd", f"name={name}", "-r", script], check=True, env=environment, stdout=subprocess.DEVNULL)
-    cell = gdstk.read_gds(out).top_level()[0]
-    library.add(cell)
-    return cell
 
 
 def kit_npn(library):
@@ -317,6 +265,9 @@ def build(out_folder):
 
     npn = kit_npn(library)
     lv = kit_pcell(library, "pmos", LV_UNIT, f"{CELL}_lv_unit", folder)
+    copies = {"pl": kit_pcell(library, "pmos", LEG_COPY, f"{CELL}_leg_copy", folder),
+              "ps": kit_pcell(library, "pmos", SENSE_COPY, f"{CELL}_sense_copy", folder)}
+    copies["pn"] = copies["pl"]
     cascode = kit_pcell(library, "pmosHV", CASCODE, f"{CELL}_cascode", folder)
     sense_cascode = kit_pcell(library, "pmosHV", SENSE_CASCODE, f"{CELL}_sense_cascode", folder)
     driver = kit_pcell(library, "pmosHV", DRIVER, f"{CELL}_driver", folder)
@@ -325,17 +276,16 @@ def build(out_folder):
     breaker = kit_pcell(library, "nmosHV", LATCH_BREAKER, f"{CELL}_latch_breaker", folder)
     compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
     decoupling = kit_pcell(library, "cmim", DECOUPLING, f"{CELL}_decoupling", folder)
-    resistor = kit_pcell(library, "rppd", RC, f"{CELL}_rc", folder)
+    resistor = kit_pcell(library, "rhigh", RC, f"{CELL}_rc", folder)
 
     # Rows and channels above the NPN array, bottom to top
     nmos_top = max(microns(COLLECTOR_CASCODE["w"]), microns(BIAS_NMOS["w"]))
     hv_top = max(microns(size["w"]) for size in (CASCODE, SENSE_CASCODE, DRIVER))
     lv_w, lv_l = microns(LV_UNIT["w"]), microns(LV_UNIT["l"])
     lv_pitch = lv_l + 0.68 + LV_GAP
-    channels = [("B", ["kickb", "nbias", "x1", "vref", "y", "vbp", "sense", "vcp"]),
-                ("C", ["pc", "ps", "pn", "vdd", "a1", "a2", "pb"]),
-                ("L01", ["x1", "vbp", "vdd", "pn", "ps"]),
-                ("L12", ["x1", "vbp", "vdd", "a1", "pb", "a2"]),
+    channels = [("B", ["kickb", "kickn", "x1", "vref", "y", "vbp", "sense", "vcp"]),
+                ("C", ["pc", "ps", "pn", "pl", "vdd", "a1", "a2", "pb"]),
+                ("L01", ["x1", "vbp", "vdd", "a1", "pb", "a2"]),
                 ("L2", ["x1", "vbp", "vdd"])]
     span = {name: (len(nets) - 1) * TRACK_PITCH for name, nets in channels}
     y_m = ROW_M
@@ -345,12 +295,10 @@ def build(out_folder):
     y_l = [base_c + span["C"] + 0.7]
     base_l01 = y_l[0] + lv_w + 1.0
     y_l.append(base_l01 + span["L01"] + 0.7)
-    base_l12 = y_l[1] + lv_w + 1.0
-    y_l.append(base_l12 + span["L12"] + 0.7)
-    base_l2 = y_l[2] + lv_w + 1.0
+    base_l2 = y_l[1] + lv_w + 1.0
     d.channel("A", y_m - 1.8, ["c1", "c2", "vs"])
     d.channel("D", -7.1, ["vs"])
-    for (name, nets), base in zip(channels, (base_b, base_c, base_l01, base_l12, base_l2)):
+    for (name, nets), base in zip(channels, (base_b, base_c, base_l01, base_l2)):
         d.channel(name, base, nets)
 
     inner, ring = npn_array(d, npn)
@@ -364,10 +312,10 @@ def build(out_folder):
         d.stub("A", source, device.left, y_m + 0.1)
         device.gate("B", "kickb", True)
         device.terminal("right", "B", drain, True)
-    for index, drain in enumerate(("vbp", "nbias", "vcp")):
+    for index, drain in enumerate(("vbp", "kickn", "vcp")):
         device = Mos(d, bias, BIAS_NMOS, NMOS_X + len(cascodes) * HV_PITCH - 0.75 + index * BIAS_PITCH, y_m)
         d.rect(METAL1, device.left - 0.08, ring_top, device.left + 0.08, y_m + 0.1)
-        device.gate("B", "nbias", True)
+        device.gate("B", "kickn", True)
         device.terminal("right", "B", drain, True)
     nmos_end = device.x + device.l + 0.68
 
@@ -379,14 +327,14 @@ def build(out_folder):
     device.terminal("right", "B", "x1", True)
     d.rect(THICK_OXIDE, breaker_x - 0.27, y_m - 0.62, nmos_end + 0.27, y_m + nmos_top + 0.62)
 
-    # HV PMOS row of cascodes, driver units and MP11, gates down
-    row = [(sense_cascode, SENSE_CASCODE, "ps", "sense", "vcp"),
-           (cascode, CASCODE, "pb", "vbp", "vcp"),
+    # HV PMOS row of cascodes and driver units, gates down
+    row = [(cascode, CASCODE, "pb", "vbp", "vcp"),
            (cascode, CASCODE, "a1", "x1", "vcp"),
            (cascode, CASCODE, "a2", "y", "vcp")]
     row += [(driver, DRIVER, "vdd", "vref", "y")] * 5
-    row += [(driver, DRIVER, "vdd", "nbias", "y"),
+    row += [(cascode, CASCODE, "pl", "kickn", "vcp"),
             (cascode, CASCODE, "pn", "kickb", "vcp"),
+            (sense_cascode, SENSE_CASCODE, "ps", "sense", "vcp"),
             (cascode, CASCODE, "pc", "vcp", "vcp")]
     for index, (cell, size, source, drain, gate) in enumerate(row):
         device = Mos(d, cell, size, HV_PITCH * index, y_p)
@@ -399,24 +347,31 @@ def build(out_folder):
         tap(d, x, y_p + 1.0, x + 1.0, y_p + 2.0, p_type=False)
         d.stub("C", "vdd", x + 0.5, y_p + 1.9)
 
-    # LV mirror group
+    # LV mirror group, with the small copies right of its bottom row
     lv_end = LV_X + 4 * lv_pitch + lv_l + 0.68
+    end = lv_end
+    for size, drain, gate in COPIES:
+        device = Mos(d, copies[drain], size, end + LV_GAP, y_l[0])
+        device.terminal("left", "C", "vdd", False)
+        device.terminal("right", "C", drain, False)
+        device.gate("L01", gate, True)
+        end = device.x + device.l + 0.68
+    row_ends = [end, lv_end]
     for level, y in enumerate(y_l):
         nets = [("vdd", "vdd")] + LV_PATTERN[level] + [("vdd", "vdd")]
-        below = "C" if level == 0 else ("L01" if level == 1 else "L12")
-        above = ["L01", "L12", "L2"][level]
+        below, above = ("C", "L01") if level == 0 else ("L01", "L2")
         for col, (drain, gate) in enumerate(nets):
             device = Mos(d, lv, LV_UNIT, LV_X + col * lv_pitch, y)
             device.terminal("left", below, "vdd", False)
             device.terminal("right", below, drain, False)
             device.gate(above, gate, True)
-        for x in (0.6, lv_end + 0.62):
+        for x in (0.6, row_ends[level] + 0.62):
             tap(d, x, y, x + 1.0, y + 1.0, p_type=False)
             d.stub(below, "vdd", x + 0.5, y + 0.1)
-    d.rect(NWELL, -2.9, y_p - 0.62, lv_end + 2.2, base_l2 + span["L2"] + 0.8)
+    d.rect(NWELL, -2.9, y_p - 0.62, row_ends[0] + 2.2, base_l2 + span["L2"] + 0.8)
 
     # Risers on the left of the PMOS rows
-    for index, net in enumerate(("x1", "vbp", "vdd", "a1", "a2", "pb", "pn", "ps")):
+    for index, net in enumerate(("x1", "vbp", "vdd", "a1", "a2", "pb")):
         used = [name for name, _ in channels if (name, net) in d.spans]
         d.riser(net, -3.6 - 0.8 * index, used)
 
@@ -473,7 +428,7 @@ def build(out_folder):
     # Ports
     d.pin(METAL1, inner[0] - ring / 2, 10.0, "vss")
     d.pin(METAL2, 40.0, d.tracks[("C", "vdd")], "vdd")
-    for net in ("vref", "vbp", "vcp", "kickb", "sense"):
+    for net in ("vref", "vbp", "vcp", "kickb", "kickn", "sense"):
         x0, x1 = d.spans[("B", net)]
         d.pin(METAL2, max((x0 + x1) / 2, x0 + MIN_TRACK / 2), d.tracks[("B", net)], net, 0.2)
 

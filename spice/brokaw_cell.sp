@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb sense
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -59,31 +59,34 @@ XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 XCC c2 vref cap_cmim w=36.5u l=36.5u $ 2 pF, 56 deg at ff_hot with a 170 kHz crossing
 
 * bias leg
-XMP11 nbias y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ copy of one driver unit
-XMNB nbias nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ L 4u for matching with its two copies
-XMNB1 vbp nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VBP
-XMNB2 vcp nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, one driver unit into VCP
+* A copy of Q1's current from the mirror's diode side, so that Y drives MP10
+* alone. With MP11 on Y the leg closed a positive loop through VCP and the
+* Y-side cascode. The leg is dead until the core runs, and kickn starts it.
+XML1 pl x1 vdd vdd sg13_lv_pmos w=0.6u l=3u ng=1 $ XMP1's W/L at a tenth of its area, less gate current on x1
+XML2 kickn vcp pl vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
+XMNB kickn kickn vss vss sg13_hv_nmos w=2u l=4u ng=1 $ L 4u for matching with its two copies
+XMNB1 vbp kickn vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, Q1's current into VBP
+XMNB2 vcp kickn vss vss sg13_hv_nmos w=2u l=4u ng=1 $ as XMNB, Q1's current into VCP
 
 * VBP replica
 XMPB1 pb vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, so VBP copies the mirror
 XMPB2 vbp vcp pb vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
 
 * VCP with wide-swing offset
-* The resistor drop sets the LV mirror VSD to about 0.25 V, which keeps
-* the LV pair saturated and the Y node at high impedance. It is rppd like the
-* divider that sets the leg current, so the drop holds over corners and
-* temperature. With rhigh it fell to 0.17 V at ff_hot.
-XRC vdd pc vss rppd w=0.5u l=705u b=0 $ 358 kohm, VSD 0.24 to 0.28 V at the corners
+* The drop sets the LV mirror VSD. The leg current is PTAT, so the resistor
+* is rhigh, whose falling TC holds the drop steady. rppd would move it from
+* 0.22 V cold to 0.38 V hot and take XMP4 out of saturation at ff_hot.
+XRC vdd pc vss rhigh w=0.5u l=100u b=0 $ 270 kohm, mirror VSD 0.34 to 0.38 V at the corners
 XMPC vcp vcp pc vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2, so its VSG cancels the cascode's
 
 * bias decoupling
-XCVCP vdd vcp cap_cmim w=25.8u l=25.8u $ 1 pF, holds the 358 kohm node in the loop band
+XCVCP vdd vcp cap_cmim w=25.8u l=25.8u $ 1 pF, holds the 270 kohm node in the loop band
 XCVBP vdd vbp cap_cmim w=25.8u l=25.8u $ 1 pF, as XCVCP
 
 * start-up sense
 * A copy of Q1's current from the mirror's diode side, never from a leg that
 * the kick feeds.
-XMPS1 ps x1 vdd vdd sg13_lv_pmos w=1u l=10u ng=1 $ half of XMP1, 0.5 uA at 27 C
+XMPS1 ps x1 vdd vdd sg13_lv_pmos w=0.3u l=3u ng=1 $ half of XMP1's W/L, 0.5 uA at 27 C, small gate
 XMPS2 sense vcp ps vdd sg13_hv_pmos w=2u l=1u ng=1 $ half of XMP2
 
 * latch breaker
@@ -99,7 +102,7 @@ XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at f
 * in the first cut, c2 followed VREF and the cap did nothing. Through a large
 * resistor, c2 followed Q1's current and the cap fed it forward into VREF.
 * The start-up kicks this leg.
-XMPN1 pn x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ as XMP1, Q1's current
+XMPN1 pn x1 vdd vdd sg13_lv_pmos w=0.6u l=3u ng=1 $ as XML1
 XMPN2 kickb vcp pn vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
 XMN5 kickb kickb vs vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, so c1 and c2 sit at vs
 XQV2 vs vs qv vss npn13G2 Nx=1 selft=0 $ upper VBE, vs 1.0 V hot to 1.5 V cold

@@ -62,11 +62,15 @@ XS1_1 t1 vss vss rppd w=1u l=26.5u b=0 $ two units in parallel, the half-unit LS
 XS1_2 t1 vss vss rppd w=1u l=26.5u b=0 $ as XS1_1
 
 * trim switches
-XSW4 t16 r2_trim4 t8 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 82 ohm at ss_cold, 0.04% of R2
-XSW3 t8 r2_trim3 t4 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ as XSW4, one size for every bit
-XSW2 t4 r2_trim2 t2 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ as XSW4
-XSW1 t2 r2_trim1 t1 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ as XSW4
-XSW0 t1 r2_trim0 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ as XSW4
+* Thick-oxide switches: an open LV switch leaks past its segment at ff_hot and
+* a closed one sends gate current down the string, which took 4.9 mV off VREF
+* from 27 to 125 C at code 14. The HV switch leaves 1.8 mV and still turns on
+* from the 1.08 V logic level, since its source sits under 0.25 V.
+XSW4 t16 r2_trim4 t8 vss sg13_hv_nmos w=40u l=0.45u ng=4 $ minimum L, W for the ss_cold on-resistance
+XSW3 t8 r2_trim3 t4 vss sg13_hv_nmos w=40u l=0.45u ng=4 $ as XSW4, one size for every bit
+XSW2 t4 r2_trim2 t2 vss sg13_hv_nmos w=40u l=0.45u ng=4 $ as XSW4
+XSW1 t2 r2_trim1 t1 vss sg13_hv_nmos w=40u l=0.45u ng=4 $ as XSW4
+XSW0 t1 r2_trim0 vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ as XSW4
 
 * RA, 6 units
 * RA:RB = 3:20 gives the gain of 1.150 that the VBE table asks for, and

@@ -1,14 +1,14 @@
-* startup: kicks VBG and the cascode gates until Q1 carries current
-.subckt startup vdd vss sense vbg kickb
+* startup: kicks VBG, the cascode gates and the bias leg until Q1 carries current
+.subckt startup vdd vss sense vbg kickb kickn
 
 * release reference
-XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 $ 0.46 uA at typ, the start-up's whole current asleep
-XRR pr nr vss rhigh w=0.5u l=368u b=0 $ 1 Mohm
-XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input, XMNR2 at three times its L takes a third
-XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=12u ng=1 $ 0.15 uA, releases at 0.3 uA of Q1 current
+XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=200u ng=1 $ 0.23 uA at typ, the reference's whole current asleep
+XRR pr nr vss rhigh w=0.5u l=368u b=0 $ 1 Mohm, less supply dependence
+XMNR nr nr vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
+XMNR2 sense nr vss vss sg13_hv_nmos w=1u l=6.7u ng=1 $ 0.14 uA, releases at about 0.3 uA of Q1 current
 
 * release inverter
-XMPI kick sense vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small, drives two gates and 1 Mohm
+XMPI kick sense vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ small, drives three gates and 1 Mohm
 XMNI kick sense vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ as XMPI
 
 * VBG kick limit
@@ -22,5 +22,6 @@ XQC qc qc vss vss npn13G2 Nx=1 selft=0 $ one unit, as Q1
 * kicks
 XMK1 vdd clamp vbg vss sg13_hv_nmos w=0.5u l=2u ng=1 $ as XMKC, so their VGS cancel
 XMK2 vdd kick kickb vss sg13_hv_nmos w=0.5u l=4u ng=1 $ lifts the cascode gates clear of VBG while kicking
+XMK3 vdd kick kickn vss sg13_hv_nmos w=0.5u l=4u ng=1 $ as XMK2, starts the bias leg
 
 .ends startup

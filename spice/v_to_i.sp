@@ -27,12 +27,12 @@ XCC comp_mid gate cap_cmim w=26u l=26u $ 1 pF, unity gain near 1 MHz
 XMN idrain gate vr4 vss sg13_hv_nmos w=10u l=1u ng=1 $ weak inversion, VGS stays near 1 V at ss_cold
 
 * R4 fixed part
-XRF1 vr4 fixed1 vss rppd w=1u l=329.6u b=0 $ 85.3k, six make 512k
-XRF2 fixed1 fixed2 vss rppd w=1u l=329.6u b=0 $ 85.3k
-XRF3 fixed2 fixed3 vss rppd w=1u l=329.6u b=0 $ 85.3k
-XRF4 fixed3 fixed4 vss rppd w=1u l=329.6u b=0 $ 85.3k
-XRF5 fixed4 fixed5 vss rppd w=1u l=329.6u b=0 $ 85.3k
-XRF6 fixed5 seg3 vss rppd w=1u l=329.6u b=0 $ 85.3k
+XRF1 vr4 fixed1 vss rppd w=1u l=332.9u b=0 $ 86.2k, six make 517k
+XRF2 fixed1 fixed2 vss rppd w=1u l=332.9u b=0 $ 86.2k
+XRF3 fixed2 fixed3 vss rppd w=1u l=332.9u b=0 $ 86.2k
+XRF4 fixed3 fixed4 vss rppd w=1u l=332.9u b=0 $ 86.2k
+XRF5 fixed4 fixed5 vss rppd w=1u l=332.9u b=0 $ 86.2k
+XRF6 fixed5 seg3 vss rppd w=1u l=332.9u b=0 $ 86.2k
 
 * R4 trim segments
 * The segments sit at the grounded end, so no trim switch sees more than 0.36 V.

@@ -1,13 +1,22 @@
+import os
+import shutil
+import subprocess
+from datetime import datetime, timezone
 from pathlib import Path
 
 import pytest
 
-from fulcra import datasheet
-from fulcra.datasheet import (DatasheetError, fixture_conditions, pin_rows, ports, provenance, read_curves,
-                              read_startup, typical_text)
+from fulcra.datasheet_benches import (blocks, check_stamp, read_curves, read_line, read_ramps, read_startup,
+                                      stamp)
+from fulcra.datasheet_plots import plot_line, plot_ramps
+from fulcra.datasheet_runs import (CORNERS, DatasheetError, fixture_conditions, levels, pin_rows, ports,
+                                   read_model, tree_commit)
+from fulcra.datasheet_text import line_caption, origin, provenance, ramp_table, typical_text, write_document
+from fulcra.signoff_run import name_rows, read_table, read_values
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
+BENCH_RUN = CASES / "datasheet_benches"
 
 
 def test_ports_and_pins():
@@ -41,10 +50,10 @@ def test_provenance(tmp_path):
     (tmp_path / "netlists").mkdir()
     for name in ["brokaw_cell.spice", "startup.schematic.spice", "v_to_i.schematic.spice"]:
         (tmp_path / "netlists" / name).write_text("")
-    assert provenance(tmp_path) == ("Transistor simulation, brokaw_cell from the extracted layout"
-                                    " and startup and v_to_i from the schematic")
+    assert provenance(blocks(tmp_path)) == ("Transistor simulation, brokaw_cell from the extracted layout"
+                                            " and startup and v_to_i from the schematic")
     with pytest.raises(DatasheetError, match="no netlists"):
-        provenance(tmp_path / "netlists")
+        blocks(tmp_path / "netlists")
 
 
 def test_typical_text():
@@ -70,7 +79,7 @@ def test_bench_runs_missing_or_garbled(tmp_path):
 
 
 def _model_run(tmp_path, text):
-    for corner in datasheet.CORNERS:
+    for corner in CORNERS:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "curves.csv").write_text(text)
@@ -79,16 +88,195 @@ def _model_run(tmp_path, text):
 
 def test_model_curves_read_back(tmp_path):
     run = _model_run(tmp_path, "temp_c,model_v,transistors_v\n-40,1.1990,1.1989\n125,1.1994,1.1990\n")
-    curves = datasheet.read_model(run)
+    curves = read_model(run)
     assert curves["typ"]["model_v"][1] == pytest.approx(1.1994)
 
 
 def test_model_curves_missing_fail(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_model(tmp_path)
+    with pytest.raises(DatasheetError):
+        read_model(tmp_path)
 
 
 def test_model_curves_garbled_fail(tmp_path):
     run = _model_run(tmp_path, "temp_c,model_v,transistors_v\n-40,1.1990,garbled\n125,1.1994,1.1990\n")
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_model(run)
+    with pytest.raises(DatasheetError):
+        read_model(run)
+
+
+# Tree and bench-run commits
+
+def _git(root, *args):
+    env = {**os.environ, "GIT_AUTHOR_NAME": "test", "GIT_AUTHOR_EMAIL": "test@example.com",
+           "GIT_COMMITTER_NAME": "test", "GIT_COMMITTER_EMAIL": "test@example.com"}
+    return subprocess.run(["git", "-C", str(root), *args], env=env, check=True,
+                          capture_output=True, text=True).stdout.strip()
+
+
+@pytest.fixture
+def tree(tmp_path):
+    for name in ["bench/line.sp", "doc/datasheet.md"]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    _git(tmp_path, "init", "-q")
+    _git(tmp_path, "add", ".")
+    _git(tmp_path, "commit", "-q", "-m", "first")
+    return tmp_path
+
+
+def test_tree_commit_clean(tree):
+    assert tree_commit(tree) == _git(tree, "rev-parse", "--short", "HEAD")
+    (tree / "doc" / "datasheet.md").write_text("rewritten\n")
+    (tree / "notes.txt").write_text("outside the sources\n")
+    assert tree_commit(tree) == _git(tree, "rev-parse", "--short", "HEAD")
+
+
+def test_tree_commit_refuses_changes(tree):
+    (tree / "bench" / "line.sp").write_text("changed\n")
+    with pytest.raises(DatasheetError, match="uncommitted changes in bench/line.sp"):
+        tree_commit(tree)
+    _git(tree, "checkout", "bench/line.sp")
+    (tree / "fulcra").mkdir()
+    (tree / "fulcra" / "new.py").write_text("")
+    with pytest.raises(DatasheetError, match="fulcra/new.py"):
+        tree_commit(tree)
+
+
+def test_tree_commit_not_a_repository(tmp_path):
+    with pytest.raises(DatasheetError, match="git rev-parse"):
+        tree_commit(tmp_path)
+
+
+def test_bench_stamp(tmp_path):
+    with pytest.raises(DatasheetError, match="no commit stamp"):
+        check_stamp(tmp_path, "abc1234")
+    stamp(tmp_path, "abc1234")
+    check_stamp(tmp_path, "abc1234")
+    with pytest.raises(DatasheetError, match="made at commit abc1234, not 1234abc"):
+        check_stamp(tmp_path, "1234abc")
+
+
+def test_origin():
+    date = datetime(2027, 1, 5, tzinfo=timezone.utc)
+    text = " ".join(origin("python3 -m fulcra.datasheet", date, "abc1234", "PASS", []))
+    assert "on 2027-01-05 at commit abc1234 by `python3 -m fulcra.datasheet`" in text
+    assert "SIGNOFF PASS, whose inputs match this commit." in text
+    assert "/" not in text.replace("`bench/datasheet.toml`", "").replace("`signoff run signoff/fulcra.toml`", "")
+    stale = " ".join(origin("python3 -m fulcra.datasheet", date, "abc1234", "PASS", ["spice/startup.sp"]))
+    assert "differ from this commit in `spice/startup.sp`" in stale
+    assert "match this commit" not in stale
+
+
+# Line step and power-up ramps
+
+def _benches(tmp_path):
+    shutil.copytree(BENCH_RUN, tmp_path / "run")
+    return tmp_path / "run"
+
+
+def _swap(line, name, first, second):
+    line[first]["figures"][name], line[second]["figures"][name] = \
+        line[second]["figures"][name], line[first]["figures"][name]
+
+
+def test_line_read_back_and_caption():
+    line = read_line(BENCH_RUN)
+    assert line["ss_cold"]["figures"]["line_recovery_us"] == pytest.approx(2.042)
+    assert line["typ"]["record"]["v(sup)"][5] == pytest.approx(3.6)
+    text = line_caption(line, "Made")
+    assert "at most 2.0 us after the start of an edge (ss_cold)" in text
+    assert "at most 4.8 mV (ss_cold)" in text
+    assert "differ by at most 2 uV" in text
+    _swap(line, "line_recovery_us", "ss_cold", "ff_hot")
+    _swap(line, "line_excursion_mv", "ss_cold", "typ")
+    text = line_caption(line, "Made")
+    assert "at most 2.0 us after the start of an edge (ff_hot)" in text
+    assert "at most 4.8 mV (typ)" in text
+
+
+def test_line_missing_or_garbled(tmp_path):
+    run = _benches(tmp_path)
+    (run / "spec" / "line" / "ff_hot" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="bench run"):
+        read_line(run)
+    (run / "spec" / "line" / "ff_hot" / "post.log").write_text("line_recovery_us = 1.9\nline_excursion_mv = 2.2\n")
+    with pytest.raises(DatasheetError, match="missing figures: vref_high_supply_v"):
+        read_line(run)
+    shutil.copy(BENCH_RUN / "spec" / "line" / "ff_hot" / "post.log", run / "spec" / "line" / "ff_hot")
+    path = run / "spec" / "line" / "typ" / "line_vref.txt"
+    path.write_text(path.read_text().replace("v(sup)", "v(vdd)"))
+    with pytest.raises(DatasheetError, match="no v\\(sup\\)"):
+        read_line(run)
+    path.write_text(path.read_text().replace("3.6000000000e+00", "3.6O00000000e+00", 1))
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_line(run)
+
+
+def test_ramps_read_back_and_table():
+    ramps = read_ramps(BENCH_RUN)
+    assert ramps["ff_hot", "1us"]["peak"] == pytest.approx(1.665)
+    assert ramps["typ", "10us"]["record"]["v(sup)"][-1] == pytest.approx(3.3)
+    assert ramp_table(ramps) == [
+        "| Corner | Peak, 1 us ramp (V) | Peak, 10 us ramp (V) |",
+        "|---|---|---|",
+        "| typ | 1.472 | 1.447 |",
+        "| ss_cold | 1.501 | 1.459 |",
+        "| ff_hot | 1.665 | 1.612 |",
+    ]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("kick_10us_v          =  4.7e-10", "kick_10us_v          =  0.52", "10us ramp ends"),
+    ("end_1us_v           =  1.172800e+00", "end_1us_v           =  1.0200e+00", "1us ramp ends"),
+    ("peak_1us_v          =  1.665000e+00", "peak_1us_v          =  1.6x5e+00", "unreadable value"),
+    ("end_10us_v", "tail_10us_v", "missing figures: end_10us_v"),
+])
+def test_ramps_not_good_or_garbled(tmp_path, old, new, says):
+    run = _benches(tmp_path)
+    log = run / "spec" / "ramps" / "ff_hot" / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(DatasheetError, match=says):
+        read_ramps(run)
+
+
+def test_ramp_record_missing(tmp_path):
+    run = _benches(tmp_path)
+    (run / "spec" / "ramps" / "ss_cold" / "ramp_10us.txt").unlink()
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_ramps(run)
+
+
+def test_line_and_ramp_plots(tmp_path):
+    assert plot_line(read_line(BENCH_RUN), tmp_path) == "line.png"
+    assert plot_ramps(read_ramps(BENCH_RUN), tmp_path) == "ramps.png"
+    assert (tmp_path / "line.png").stat().st_size > 1000
+    assert (tmp_path / "ramps.png").stat().st_size > 1000
+    line = read_line(BENCH_RUN)
+    supply = line["typ"]["record"]["v(sup)"]
+    supply[supply > 3.0] = 3.0
+    with pytest.raises(DatasheetError, match="line record of typ"):
+        plot_line(line, tmp_path)
+
+
+def test_document_names_command_date_and_commit(tmp_path):
+    table = read_table(CASES / "signoff_run" / "table.md")
+    run = {"verdict": "PASS", "rows": name_rows(table, CASES / "signoff_run" / "signoff" / "top.toml"),
+           "values": read_values(CASES / "signoff_run" / "values.csv"), "changed": []}
+    trim = {"r2_code": 16, "r4_code": 8, "r2_step_mv": 7.5, "r4_step_pct": 0.6}
+    ramps = read_ramps(BENCH_RUN)
+    figures = [("line.png", "Line step", line_caption(read_line(BENCH_RUN), "Made")),
+               ("ramps.png", "Power-up ramps", "Caption.\n\n" + "\n".join(ramp_table(ramps)))]
+    write_document(tmp_path / "datasheet.md", {
+        "model": None, "yield": False, "run": run, "trims": {c: trim for c in CORNERS}, "figures": figures,
+        "command": "python3 -m fulcra.datasheet", "date": datetime(2027, 1, 5, tzinfo=timezone.utc),
+        "commit": "abc1234", "pins": pin_rows(ports(ROOT / "spice" / "fulcra.sp")),
+        "fixture": fixture_conditions(ROOT / "bench" / "fixture.sp"),
+        "levels": levels(ROOT / "bench" / "datasheet.toml"),
+        "drawn": (["brokaw_cell"], ["startup"]),
+    })
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "written on 2027-01-05 at commit abc1234 by `python3 -m fulcra.datasheet`" in text
+    assert "### Line step\n\n![Line step](datasheet/line.png)" in text
+    assert "| ff_hot | 1.665 | 1.612 |" in text
+    assert "local changes" not in text
+    assert str(tmp_path) not in text and str(ROOT) not in text
