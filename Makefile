@@ -77,7 +77,7 @@ pending:
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold ss_passives_fast ff_passives_slow
-CROSSING_BENCHES := function trim loop vtoi_loop psrr startup
+CROSSING_BENCHES := function trim loop vtoi_loop psrr startup line ramps
 crossings: venv layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim bench/crossings.toml $$bench --corner $$corner \

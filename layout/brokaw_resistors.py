@@ -2,16 +2,18 @@
 
 import datetime
 import os
-import subprocess
 import sys
 
 import gdstk
+
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PIN_DATATYPE, PSD, THICK_OXIDE, VIA1,
+                     VIA2, VIA3, kit_pcell)
 
 CELL = "brokaw_resistors"
 
 # Devices
 UNIT = {"w": "1u", "l": "26.5u", "b": "0"}
-SWITCH = {"w": "20u", "l": "0.13u", "ng": "4"}
+SWITCH = {"w": "40u", "l": "0.45u", "ng": "4"}
 
 # Series segments: name, first net, last net, units; S1 is two units in parallel
 SEGMENTS = [
@@ -41,7 +43,8 @@ R2_PAIRS = [
 PORTS = ["vsns", "vbg", "e1", "e2"]
 TAPS = ["t16", "t8", "t4", "t2", "t1"]
 
-# Trim switches, bottom to top: gate, then the nets on either side of its segment
+# Trim switches, bottom to top in one column beside both rows: gate, then the
+# nets on either side of its segment
 SWITCHES = [
     ("r2_trim0", "t1", "vss"),
     ("r2_trim1", "t2", "t1"),
@@ -49,14 +52,13 @@ SWITCHES = [
     ("r2_trim3", "t8", "t4"),
     ("r2_trim4", "t16", "t8"),
 ]
-SWITCHES_BESIDE_ROW_A = 3
 
 # Array
 PITCH = 1.9
 STUB_OFFSET = 0.33
 
 # Every wire is 0.3 um wide, under the widths at which Metal1 (0.3 um) and
-# Metal2 and Metal3 (0.39 um) need the wide-line spacing, and wires on
+# Metal2 to Metal4 (0.39 um) need the wide-line spacing, and wires on
 # neighbouring tracks keep 0.5 um apart.
 WIRE = 0.3
 TRACK_PITCH = 0.8
@@ -68,10 +70,15 @@ BUS_PITCH = 0.8
 BUS_CLEARANCE = 2.0
 
 # Switches
+# The HV switches are too tall for three beside one row, so the column also
+# spans channel 1. Their straps run on Metal4 to cross its Metal2 tracks.
 STRAP_INSET = 0.45
+STACK_PAD = 0.4
 GATE_BAR = 0.36
 GATE_CONTACT_SPACE = 0.29
+GATE_OVERHANG = 0.23
 SWITCH_SPACE = 1.5
+OXIDE_MARGIN = 0.27
 
 # The ring ties the substrate around the array and switches, within LU.b's
 # 20 um of every switch, and keeps its 0.8 um Metal1 2.5 um from other metal.
@@ -80,53 +87,6 @@ RING_CLEARANCE = 2.5
 CONTACT = 0.16
 CONTACT_PITCH = 0.36
 PIN_LENGTH = 1.0
-
-# Layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PIN_DATATYPE = 2
-
-PCELL_SCRIPT = """
-import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-parameters = dict(item.split("=", 1) for item in params.split(","))
-proxy = layout.create_cell(device, "SG13_dev", parameters)
-static = layout.convert_cell_to_static(proxy.cell_index())
-layout.delete_cell(proxy.cell_index())
-layout.cell(static).name = device
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(out, options)
-"""
-
-
-def kit_pcell(library, device, parameters, folder):
-    """One kit PCell written by KLayout and read back as a gdstk cell."""
-    os.makedirs(folder, exist_ok=True)
-    script = os.path.join(folder, f"{CELL}_pcell.py")
-    with open(script, "w") as handle:
-        handle.write(PCELL_SCRIPT)
-    name = f"{CELL}_{device}"
-    out = os.path.join(folder, name + ".gds")
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    text = ",".join(f"{key}={value}" for key, value in parameters.items())
-    subprocess.run(["klayout", "-zz", "-rd", f"device={device}", "-rd", f"params={text}", "-rd", f"out={out}",
-                    "-r", script], check=True, env=environment, stdout=subprocess.DEVNULL)
-    cell = gdstk.read_gds(out).top_level()[0]
-    cell.name = name
-    library.add(cell)
-    return cell
-
 
 def boxes(cell, layer):
     return sorted((tuple(polygon.bounding_box()[0]) + tuple(polygon.bounding_box()[1]))
@@ -246,7 +206,7 @@ def assign_tracks(spans):
 
 
 def draw_switch(top, switch, x, y, gate, nets, bus_x, pin_x):
-    """One trim switch with its straps to the bus and its gate pin; returns the strap heights."""
+    """One trim switch with its straps to the buses and its gate pin; returns the strap heights."""
     strips = boxes(switch, METAL1)
     fingers = boxes(switch, GATPOLY)
     bottom = min(strip[1] for strip in strips)
@@ -260,17 +220,21 @@ def draw_switch(top, switch, x, y, gate, nets, bus_x, pin_x):
         for strip in strips[parity::2]:
             centre = x + (strip[0] + strip[2]) / 2
             square(top, METAL1, centre, wire_y, VIA + 0.1)
-            square(top, VIA1, centre, wire_y, VIA)
+            for cut, pad in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, None)):
+                square(top, cut, centre, wire_y, VIA)
+                if pad:
+                    square(top, pad, centre, wire_y, STACK_PAD)
         start = x + (strips[0][0] + strips[0][2]) / 2 - VIA_END
-        rectangle(top, METAL2, start, wire_y - WIRE / 2, bus_x[net] + VIA_END, wire_y + WIRE / 2)
-        square(top, VIA2, bus_x[net], wire_y, VIA)
+        rectangle(top, METAL4, start, wire_y - WIRE / 2, bus_x[net] + VIA_END, wire_y + WIRE / 2)
+        square(top, VIA3, bus_x[net], wire_y, VIA)
         levels.append((net, wire_y))
 
     # Gate bar and pin
     poly_top = y + max(finger[3] for finger in fingers)
     gate_x = x + strips[0][0] - GATE_CONTACT_SPACE - CONTACT / 2
     gate_y = poly_top + GATE_BAR / 2
-    rectangle(top, GATPOLY, gate_x - 0.23, poly_top, x + max(finger[2] for finger in fingers), poly_top + GATE_BAR)
+    rectangle(top, GATPOLY, gate_x - GATE_OVERHANG, poly_top, x + max(finger[2] for finger in fingers),
+              poly_top + GATE_BAR)
     square(top, CONT, gate_x, gate_y, CONTACT)
     square(top, METAL1, gate_x, gate_y, WIRE)
     square(top, VIA1, gate_x, gate_y, VIA)
@@ -308,8 +272,9 @@ def draw_ring(top, left, bottom, right, upper):
 def build(out_folder):
     library = gdstk.Library(CELL)
     top = library.new_cell(CELL)
-    unit = kit_pcell(library, "rppd", UNIT, os.path.join(out_folder, "pcells"))
-    switch = kit_pcell(library, "nmos", SWITCH, os.path.join(out_folder, "pcells"))
+    folder = os.path.join(out_folder, "pcells")
+    unit = kit_pcell(library, "rppd", UNIT, f"{CELL}_unit", folder)
+    switch = kit_pcell(library, "nmosHV", SWITCH, f"{CELL}_switch", folder)
     (unit_left, unit_bottom), (unit_right, unit_top) = unit.bounding_box()
     heads = boxes(unit, METAL1)
     head_bottom, head_top = min(head[3] for head in heads), max(head[1] for head in heads)
@@ -352,6 +317,8 @@ def build(out_folder):
             low, high = min(xs) - VIA_END, max(xs) + VIA_END
             if net == "vss":
                 low, high = ring_centre[0] - VIA_END, ring_centre[1] + VIA_END
+                if channel == 1:
+                    low = bus_x[net] - VIA_END
             elif net in TAPS:
                 low = bus_x[net] - VIA_END
             elif net in PORTS:
@@ -397,23 +364,30 @@ def build(out_folder):
             rectangle(top, METAL2, low, wire_y - WIRE / 2, high, wire_y + WIRE / 2)
             if net == "vss":
                 for x in ring_centre:
-                    square(top, VIA1, x, wire_y, VIA)
+                    if low < x < high:
+                        square(top, VIA1, x, wire_y, VIA)
             if net in bus_nets:
                 square(top, VIA2, bus_x[net], wire_y, VIA)
             if net in join_x:
                 square(top, VIA2, join_x[net], wire_y, VIA)
 
-    # Trim switches beside rows A and B, clear of the channels
+    # Trim switches beside rows A and B
     ends = {net: [track_y(channel, net) for channel, items in spans.items() for name, _, _ in items if name == net]
             for net in bus_nets + joined}
     switch_pitch = switch_top - switch_bottom + GATE_BAR + SWITCH_SPACE
+    first_y = unit_bottom + SWITCH_SPACE - switch_bottom
     for index, (gate, *nets) in enumerate(SWITCHES):
-        row = 0 if index < SWITCHES_BESIDE_ROW_A else 1
-        place = index - row * SWITCHES_BESIDE_ROW_A
-        y = row_y[row] + unit_bottom + SWITCH_SPACE - switch_bottom + place * switch_pitch
-        assert y + switch_pitch < row_y[row] + unit_top, gate
+        y = first_y + index * switch_pitch
         for net, wire_y in draw_switch(top, switch, switch_x, y, gate, nets, bus_x, ring_left - 0.5):
             ends[net].append(wire_y)
+    column_top = y + switch_top + GATE_BAR
+    assert column_top + SWITCH_SPACE < row_y[1] + unit_top
+
+    # One thick-oxide marker over the column, gate bars included, so no gap
+    # between two switches needs TGO.e's 0.86 um
+    gate_left = switch_x + boxes(switch, METAL1)[0][0] - GATE_CONTACT_SPACE - CONTACT - GATE_OVERHANG
+    rectangle(top, THICK_OXIDE, gate_left - OXIDE_MARGIN, first_y + switch_bottom, switch_x + switch_width,
+              column_top + OXIDE_MARGIN)
 
     # Bus and join verticals
     for net, x in list(bus_x.items()) + list(join_x.items()):

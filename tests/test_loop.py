@@ -50,6 +50,16 @@ def test_worst_of_several_crossings():
     assert found["unity_hz"] == pytest.approx(fine[edges[0]], rel=0.01)
 
 
+def test_dc_return_keeps_its_sign():
+    plain = margins(F, two_pole(1e5, 10.0, 1e6))
+    assert plain["dc_return"] == pytest.approx(1e5, rel=1e-3)
+
+    # a right-half-plane pole from a local loop turns the DC return negative
+    s = 1j * F
+    local = -two_pole(3e3, 10.0, 1e6) * (1 + s / 10.0) / (1 - s / 10.0)
+    assert margins(F, local)["dc_return"] == pytest.approx(-3e3, rel=1e-3)
+
+
 def test_sign_matters():
     good = margins(F, two_pole(1e5, 10.0, 1e6))["phase_margin_deg"]
     flipped = margins(F, two_pole(1e5, 10.0, 1e6, sign=-1.0))["phase_margin_deg"]
