@@ -1,6 +1,7 @@
 * FULCRA supply rejection over frequency, for the datasheet
 .include spice/fulcra.sp
 .include bench/fixture.sp
+.include bench/good_state.sp
 
 Vsupply sup 0 DC {vdd} AC 1
 Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
@@ -14,7 +15,6 @@ set wr_vecnames
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
-option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

@@ -1,6 +1,7 @@
 * FULCRA Brokaw loop: phase margin with Tian's probe at the vref/vsns pair
 .include spice/fulcra.sp
 .include bench/fixture.sp
+.include bench/good_state.sp
 
 Vsupply sup 0 {vdd}
 Xfix sup vref vsns vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
@@ -15,15 +16,14 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
-* ngspice's own solve, no node sets. The 1 Tohm shunt on every node keeps
-* Newton off the nodes that float while their devices are off. The figures
-* print only from the good state.
+* Newton from the good-state node sets, then ngspice's own gmin and source
+* stepping and transient fallback. The figures print only from the good
+* state.
 let good_state = 1
 let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
 let kick_op_v = 0
-option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

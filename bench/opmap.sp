@@ -20,7 +20,7 @@ option rshunt=1e12
 save v(vref) v(vsns) v(xfix.xcore.xstartup.kick)
 * The sweep starts from all-zero nodes as the supply steps up in 1 us, so
 * from a dead bias leg too.
-tran 1u 1.5m 0 1u uic
+tran 1u 1.5m 0 0.5u uic
 wrdata opmap.txt v(vsns) v(vref) v(xfix.xcore.xstartup.kick)
 .endc
 .end

@@ -1,20 +1,20 @@
 * FULCRA supply rejection: AC from VDD to VREF
 .include spice/fulcra.sp
 .include bench/fixture.sp
+.include bench/good_state.sp
 
 Vsupply sup 0 DC {vdd} AC 1
 Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 .control
 * operating point
-* ngspice's own solve, no node sets. The 1 Tohm shunt on every node keeps
-* Newton off the nodes that float while their devices are off. The figures
-* print only from the good state.
+* Newton from the good-state node sets, then ngspice's own gmin and source
+* stepping and transient fallback. The figures print only from the good
+* state.
 * The flag lives in the const plot, so the AC plot can read it.
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
-option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

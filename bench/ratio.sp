@@ -7,7 +7,8 @@ Vsupply sup 0 PWL(0 0 50u {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1 sweep=2 slot=40u start=100u
 
 .control
-option rshunt=1e12
+* as the TC bench's power-ups: 1 Tohm shunt, 0.1 pA current tolerance
+option rshunt=1e12 abstol=1e-13
 save v(vref) i(v.xfix.xbench.vmeter) v(xfix.xbench.xcore.xstartup.kick)
 let worst = 0
 let bad = 0

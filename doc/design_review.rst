@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand
 calculation only (R1 to R8). A second reading of the plan added two cases on
 the benches (C1, C2), which we checked by simulation. The revision after the
-first cut was reviewed again (R9 to R15). The table gives each
+first cut was reviewed again (R9 to R15), and the revision after the drawn
+core a third time (R16 to R27). The table gives each
 failing case, its severity, the fix and the test or run that covers it. Where
 a figure is quoted it comes from the schematic in the sign-off run named in the
 README.
@@ -157,3 +158,85 @@ README.
        both collectors. With the gate on its own diode leg the loop gain at
        DC is 49 to 89 dB.
      - loop bench, dc_gain_db at every corner
+   * - R16
+     - MP11 fed the bias leg from Y, and the leg's VCP biases the cascodes
+       that load Y, a positive loop of gain near one; the opened Brokaw loop
+       had a negative DC return ratio on the extracted cell and Newton needed
+       node sets.
+     - serious
+     - Bias leg fed by XML1, a copy of Q1's current from the mirror's diode
+       side. No node sets remain in the AC benches.
+     - own row brokaw_dc_return (at least 10) at every corner on the
+       extracted cell; planted fault leg_gate_on_y
+   * - R17
+     - A leg fed from Q1's copy has a dead state that KICKB cannot lift, and
+       its PTAT current moves an rppd drop from 0.22 to 0.38 V.
+     - serious
+     - KICKN, a third start-up follower into the leg's diode node, released
+       by the same sense; the drop resistor in rhigh.
+     - own rows startup_deadleg and startup_deadleg_kick (125 C); the
+       operating-point map from all-zero nodes; function bench margins
+   * - R18
+     - VREF fell 4.3 mV from 27 to 125 C at ff_hot, so vref_tc there was
+       twice typ's.
+     - moderate
+     - R2 switches in HV NMOS (40/0.45 um, four fingers), chosen by VREF's
+       change to 125 C at ff_hot; the copies of Q1's current LV at a tenth
+       of MP1's area.
+     - vref_tc at every corner (README gives each)
+   * - R19
+     - An HV PMOS cannot copy the LV diode.
+     - serious
+     - The copies stay LV and small.
+     - function bench, sense and leg working at every corner; startup rows
+   * - R20
+     - VREF peaked at 1.58 to 1.82 V on fast power-up ramps and 1.40 to
+       1.46 V on slow ones in the cold.
+     - serious
+     - Not met. A HOLD with a supply-level detector, a capacitor from Y to
+       VDD and a capacitor on kickb were tried and not kept (design notes).
+       In the cold the peak comes from c2's rise through the compensation
+       capacitor as the core takes hold.
+     - own row startup_peak (pending, 1.32 V); ramps of 1 us, 1 ms and
+       3 ms in the crossing runs
+   * - R21
+     - The worst mismatch sample had 58 ppm/C after trim.
+     - moderate
+     - With the leg off Y the worst of the samples that finished is 20.8
+       ppm/C. The largest term is the R2 step's residue, then the LV
+       mirror's offset; a mirror of four times the area was tried and not
+       kept.
+     - vref_tc_mismatch, vref_spread; the group table in the design notes
+   * - R22
+     - The AC benches found no operating point at 125 C and 3.0 V.
+     - moderate
+     - R16, and gmin 1e-13 in the AC benches' solve.
+     - the crossing table in the design notes
+   * - R23
+     - No bench stepped the supply.
+     - moderate
+     - Line bench, 3.0 to 3.6 V and back with 1 us edges.
+     - own row line_recovery (at most 50 us), excursion printed
+   * - R24
+     - The sign-off used 135 of its 150 CPU-minutes.
+     - moderate
+     - Operating points over temperature fail to converge at scattered
+       points, so the sweeps keep their power-ups; the map's sweep was
+       halved.
+     - the README's clean-clone CI time
+   * - R25
+     - The start-up drew 0.46 uA asleep.
+     - minor
+     - One 200 um reference PMOS, 0.23 uA at typ.
+     - iq bench, startup_sleep_ua
+   * - R26
+     - The curvature-corrected variant's divider gain must change.
+     - serious
+     - Belongs to the curvature-corrected variant, not built yet.
+     - signoff/pending
+   * - R27
+     - The variant's 10 ppm/C row is out of reach with this trim step and
+       rhigh.
+     - serious
+     - Belongs to the curvature-corrected variant, not built yet.
+     - signoff/pending

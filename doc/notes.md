@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure we met, with its cause and the fix we kept. The first part is from the first cut, the second from the revision that brought indirect compensation, the new start-up sense, the trim rule and the layouts. Figures are from the schematic, run with `signoff sim` at one corner, unless an entry says otherwise.
+Each entry is a failure we met, with its cause and the fix we kept. The first part is from the first cut, the second from the revision that brought indirect compensation, the new start-up sense, the trim rule and the layouts, and the last from the third revision, which took the bias leg off Y. Figures are from the schematic, run with `signoff sim` at one corner, unless an entry says otherwise.
 
 ## Circuit
 
@@ -92,6 +92,38 @@ The fourth attempt is kept (in the netlist as XMND): XMND, an HV NMOS from the m
 **Planted kick fault aimed at the wrong row.** With the start-up inverter's pull-up on a misnamed net, the core never starts at -40 C. Aimed at the startup row, the fault was not caught: the settling script stops on a reference outside 1.1 to 1.3 V and prints no figure, and a crash is no catch. The fault now aims at startup_held, whose VREF figure is printed whatever the state (0.015 V with the fault at typ and -40 C, in a run by hand). The sign-off run reports it caught.
 
 **Trim ranges.** R2's segments are now built of the array's one unit (6.88 kohm, two in parallel for the half-unit LSB), so the step is 7.9 mV at every corner, and the nominal part trims at code 14 so that the range is centred on the mismatch run's mean. R4's step went from 9 kohm to 12 kohm, which left ff_hot 3.6% from its end of the range, and then to 12.5 kohm (2.1%), with the fixed part at 512 kohm.
+
+## Third revision: bias leg off Y, hot leakage, power-up peak
+
+Figures here are from `signoff sim` at one corner, schematic unless an entry says extracted, except where the sign-off run is named.
+
+**Bias leg on Y.** MP11 fed the bias leg from Y, and the leg's VCP sets the core mirror's cascodes, so Y closed a positive loop through its own load. The leg is now XML1 (LV, 0.6/3 um, a tenth of MP1's area at its W/L) under an HV cascode on VCP, a copy of Q1's current from the mirror's diode side. The loop bench then reached the good state from a plain operating point at every corner, with 72 to 75 degrees, one 0 dB crossing and a signed DC return ratio of 2.3e3 (ff_hot) to 6.5e5 (ss_cold), where the second revision's was negative at typ and ss_cold on the extracted cell.
+
+**Dead bias leg.** A leg that copies Q1 is dead until Q1 runs. KICKN, a third follower in the start-up (XMK3, as XMK2) released by the same sense, lifts the leg's diode node. A start from an operating point with the leg's diode node held at zero and VCP and VBP at VDD (VREF near 2.1 to 2.7 V, kick on) reaches 1.17 to 1.19 V with the kick released at every corner (own row startup_deadleg, 125 C). Held at the leg alone, Newton found no point at typ, and at -40 C it found none at typ and ff_hot even with VREF held too, so the row runs at 125 C. The operating-point map now starts from all-zero nodes as the supply steps up in 1 us, so its sweep begins with a dead leg too, and still shows one state with the kick released in every direction.
+
+**Drop resistor for a PTAT leg.** With the leg current PTAT, the rppd drop of the second revision would run from 0.22 V cold to 0.38 V hot. XRC is now rhigh (0.5 x 100 um), whose falling TC holds the mirror's VSD at 0.34 to 0.38 V over the three corners, with Y at least 0.28 V clear of XMP4's drain.
+
+**Extracted NPNs self-heat.** Magic writes npn13G2 instances without `selft=0`, so the extracted cell carried the kit's thermal nodes while the schematic did not. With them Newton stopped on a NaN in the HBT's temperature limit at typ. `make layout` now writes the extracted netlist with `selft=0` added to every NPN (`fulcra.extracted`, with tests), and `fulcra.toml` points the cell's `extracted` key at it. The second revision's sign-off ran its extracted cell with self-heating on.
+
+**Newton on the extracted cells.** Even without node sets and with the NPNs as in the schematic, ngspice's operating point (Newton, gmin and source stepping, transient fallback) failed at some points and not at their neighbours. With the resistor array redrawn the V-to-I loop bench failed at typ, and the leg fault's loop bench failed at typ, while a 1 Tohm shunt had solved both before. A matrix of the twelve AC operating points (loop, V-to-I and PSRR at three corners, and the fault's loop) solved 10 of 12 with the shunt and 12 of 12 with gmin at 1e-13 instead of 1e-12, which the AC benches now use. Operating points over temperature failed at 12 of 39 points at typ in the same way, so the TC and ratio benches keep their power-ups (see CPU time).
+
+**Power-ups with mismatch.** In the first sign-off run of this revision 10 of 30 TC samples at typ stopped at "timestep too small" at Q1 about 20 us into the 50 us ramp, and a 30-sample run by hand lost 17. A current tolerance of 0.1 pA (default 1 pA) or a 0.2 us step limit each let all 21 failed power-ups of that run finish. The trim sweep, the TC and ratio benches and the model bench's power-ups now use the tighter tolerance. The operating-point map at -40 C and 3.6 V stopped the same way with a 1 us step and finishes with 0.5 us.
+
+**Hot leakage through R2's switches.** VREF fell 4.9 mV from 27 to 125 C at ff_hot at code 14 with the LV switches (20/0.13 um, ng 4). Longer LV switches made it worse (0.5 um: 23 mV, 40/1 um: 55 mV), because a closed switch's gate current grows with its area and flows down every segment below it. An HV switch, 40/0.45 um with four fingers, leaves 1.8 mV and still turns on from 1.08 V, since every segment sits under 0.25 V. vref_tc at ff_hot went from 25.3 to 9.2 ppm/C (typ 10.3 to 11.3, ss_cold 9.6 to 10.3), inside the aim of 1.5 times typ's. The array was redrawn with a column of HV switches.
+
+**R4 reach below at ff_hot.** With the new leg the trim bench read 4.39% of IOUT reach below 2 uA at ff_hot against the own row's 4.4%. R4's fixed part went from 512 to 517 kohm.
+
+**Power-up peak.** The second revision's peak was 1.73 V on the 10 us ramp. With the leg off Y it is 1.42 to 1.95 V on the schematic, and 1.40 to 1.74 V for a 1 us ramp, while 1 ms and 3 ms ramps peak at 1.19 V at typ, 1.35 and 1.28 V at ss_cold and 1.58 V at ff_hot (125 C). Three attempts are recorded, and none was kept:
+
+| attempt | change | 10 us ramp peak, three corners at -40 and 125 C |
+|---|---|---|
+| 1 | HOLD, a PMOS from VDD to Y, released by a detector (a PMOS VSG and two VBEs against a copy of the start-up reference, a VBE shorted for hysteresis) | 1.42 to 1.92 V; the detector released at 1.1 to 2.2 V on the ramp and, at 125 C, at about 0 V in a slow sweep, because its PMOS copy's leakage outran the sink before the reference leg woke; it drew 0.2 to 0.5 uA on top of the start-up's own |
+| 2 | 0.6 pF cap_cmim from Y (top plate) to VDD, so Y follows a fast ramp | 1.18 to 1.48 V; 1.35 pF gave 1.54 and 1.99 V at 125 C, and 3 pF left VREF at 0.65 V 65 us into the ramp at ss_cold |
+| 3 | 1 pF from kickb to VSS, to slow c2's rise | 1.49 to 1.84 V |
+
+With attempt 1's detector replaced by an ideal release at a fixed supply level (a scratch copy only), a release at 2.0 to 2.4 V held the peak to 1.18 to 1.31 V at 125 C, but at -40 C the peak stayed at 1.46 to 1.62 V for any level from 2.0 to 2.8 V. In the cold the peak is not set by Y starting low. As the core takes hold, kickb and with it c1 and c2 rise by about 0.7 V within a microsecond, and c2 lifts VREF through the 2 pF compensation capacitor, while the loop can pull VREF back only at the Q1 and Q2 current difference over that capacitor, about 0.2 V/us. The row startup_peak stays in `signoff/pending`.
+
+**Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
 ## Model
 
