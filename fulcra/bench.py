@@ -106,14 +106,16 @@ def simulate(env: dict, name: str, text: str, tags: list) -> dict:
 
 # The sweeps ramp the supply over 50 us, not the 10 us of the start-up
 # bench: some mismatch samples stop at "timestep too small" at Q1 near 9 us
-# of a 10 us ramp. A 1 Tohm shunt on every node helps the same way.
+# of a 10 us ramp. A 1 Tohm shunt on every node helps the same way, and so
+# does a current tolerance of 0.1 pA: with the default 1 pA, 10 of 30
+# samples at typ stopped at Q1 near 20 us into the ramp.
 POWER_UP = "PWL(0 0 50u {vdd})"
 
 
 def sweep(env: dict, name: str, fixture: str, states: int = 32, max_step: str = "0.5u") -> dict:
     """VREF and IOUT of each state of one trim sweep at 27 C, by state number."""
     ends = slot_ends(states)
-    control = ["option temp=27 rshunt=1e12", f"tran 0.5u {ends[-1]:.9g} 0 {max_step} uic"]
+    control = ["option temp=27 rshunt=1e12 abstol=1e-13", f"tran 0.5u {ends[-1]:.9g} 0 {max_step} uic"]
     tags = [f"s{n}" for n in range(states)]
     for tag, end in zip(tags, ends):
         control += sample(tag, end)
@@ -127,7 +129,7 @@ def temperatures(env: dict, code: int, temps: list, holds: list, supply: str, na
     temperature, the supply stepped through holds of (end time, level)."""
     control, tags = [], {}
     for i, temp in enumerate(temps):
-        control += [f"option temp={temp} rshunt=1e12", f"tran 0.5u {holds[-1][0]:.9g} uic"]
+        control += [f"option temp={temp} rshunt=1e12 abstol=1e-13", f"tran 0.5u {holds[-1][0]:.9g} uic"]
         for j, (end, vdd) in enumerate(holds):
             tag = f"t{i}_v{j}"
             tags[tag] = (temp, vdd)
