@@ -123,6 +123,8 @@ Figures here are from `signoff sim` at one corner, schematic unless an entry say
 
 With attempt 1's detector replaced by an ideal release at a fixed supply level (a scratch copy only), a release at 2.0 to 2.4 V held the peak to 1.18 to 1.31 V at 125 C, but at -40 C the peak stayed at 1.46 to 1.62 V for any level from 2.0 to 2.8 V. In the cold the peak is not set by Y starting low. As the core takes hold, kickb and with it c1 and c2 rise by about 0.7 V within a microsecond, and c2 lifts VREF through the 2 pF compensation capacitor, while the loop can pull VREF back only at the Q1 and Q2 current difference over that capacitor, about 0.2 V/us. The row startup_peak stays in `signoff/pending`.
 
+**CPU time.** The sign-off's time is mostly power-up transients, one per temperature in the TC bench (31 runs at typ and one at each other corner) and the ratio bench (10 samples at each corner). Operating points over temperature would cost a fraction, but Newton failed at 12 of 39 temperature and supply points at typ, at no pattern, whatever the options, so the benches keep their power-ups. Cheaper power-ups were tried on the TC bench's 13 transients at typ (23 CPU-seconds): a 30 us ramp and shorter holds saved 15% but 3 of 30 mismatch samples then stopped at Q1; a looser charge or relative tolerance saved a third but 4 and 5 of the 13 power-ups aborted; KLU saved 11%; restarting each temperature from the 27 C state with `.ic` saved nothing, since the cost is the timepoints of the holds, not the ramp. The operating-point map's sweep was halved to 1.5 ms (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
+
 **Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
 ## Model
@@ -143,15 +145,31 @@ The switch gate current and leakage are the circuit's, and the transistors' rows
 
 ## Crossing runs
 
-Each block's shortest bench at the crossings that the specification's ranges allow beyond the three sign-off corners (`make crossings`, configuration `bench/crossings.toml`), with `brokaw_cell` and `brokaw_resistors` extracted. They were run once, outside CI, on the final circuit and with the bench settings of this revision, and stopped at about 20 minutes with the runs below unfinished. Passives are res, cap and hbt together.
+Each bench of `bench/crossings.toml` at its six crossing corners (the `make crossings` list: function, trim, loop, V-to-I loop, PSRR, start-up, line step and power-up ramps), with `brokaw_cell` and `brokaw_resistors` extracted, run once outside CI with `signoff sim` on 2026-12-26 at commit 38dc1a7 (circuit as at 1b393ab). Passives are res, cap and hbt together. Every run finished and every operating point solved from the good-state node sets.
 
-| Corner | function VREF, Q1 VCB | trim error, R2 and R4 codes | loop margin | V-to-I margin | PSRR 10 kHz | start-up settle |
+| Corner | function VREF, Q1 VCB | trim error, codes | R2 reach above, below | R4 reach above, below | loop margin, DC return | V-to-I margin | PSRR 10 kHz | settle | line recovery, excursion | peak 1 us, 10 us, 1 ms, 3 ms |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.1918 V, 0.48 V | 0.04 mV, 15 and 12 | 117.8, 126.5 mV | 6.2, 22.1% | 74.6 deg, 1.4e4 | 89.1 deg | 65.3 dB | 10.7 us | 1.9 us, 4.6 mV | 1.68, 1.69, 1.36, 1.30 V |
+| ss, 3.0 V, 125 C, wcs | 1.1876 V, 0.05 V | 0.59 mV, 15 and 12 | 117.8, 125.7 mV | 6.2, 22.1% | 104.9 deg, 65 | 89.4 deg | 64.1 dB | 9.5 us | 1.7 us, 3.5 mV | 1.54, 1.47, 1.87, 1.87 V |
+| ff, 3.0 V, 125 C, bcs | 1.1739 V, 0.04 V | 2.29 mV, 14 and 3 | 107.6, 136.3 mV | 29.4, 5.1% | 71.5 deg, 1844 | 88.0 deg | 70.4 dB | 9.7 us | 2.2 us, 1.7 mV | 1.41, 1.98, 1.54, 1.54 V |
+| ff, 3.6 V, -40 C, bcs | 1.1839 V, 0.48 V | 2.59 mV, 14 and 3 | 107.6, 136.8 mV | 29.4, 5.1% | 71.5 deg, 1.9e5 | 87.5 deg | 68.8 dB | 8.9 us | 1.4 us, 3.4 mV | 1.87, 1.62, 1.25, 1.19 V |
+| ss, 3.0 V, -40 C, bcs | 1.1842 V, 0.47 V | 1.88 mV, 14 and 3 | 107.5, 135.6 mV | 29.5, 5.0% | 72.0 deg, 1.4e5 | 86.3 deg | 67.1 dB | 11.0 us | 1.4 us, 3.4 mV | 1.86, 1.67, 1.38, 1.32 V |
+| ff, 3.6 V, 125 C, wcs | 1.1871 V, 0.06 V | 0.17 mV, 15 and 12 | 117.9, 126.7 mV | 6.1, 22.1% | 73.7 deg, 3144 | 90.4 deg | 66.4 dB | 8.1 us | 1.7 us, 3.6 mV | 1.59, 1.47, 1.38, 1.38 V |
+
+The trim runs at 27 C whatever the corner's temperature. Every row meets its limit at every crossing but two. The Brokaw loop's DC return ratio at ss, 3.0 V and 125 C is 65 against the own row's 1000: at 125 C Q1 and Q2 run with VCB near 0.05 V, since the cascode gates' two VBEs fall with temperature while VBG stays near 1.03 V, so the NPNs' output resistance and with it the loop gain fall, most at the slow corner. VREF's power-up peak misses its 1.32 V at every crossing, as at the sign-off corners. Both stand in `signoff/pending`.
+
+## Mismatch
+
+The worst of the 30 fixed-seed samples at typ was 25.2 ppm/C after trim (sample 18, spread 4.83 mV) in the clean-clone CI run at 1b393ab, against a design aim of 40; the second revision had 58.0. A run by hand before the current tolerance was tightened let 13 of 30 samples finish, and its worst, sample 28 at 20.8 ppm/C, was rerun with mismatch on one device group at a time. Each device kept the draw it has in the whole sample: a quiet device takes `mm_ok=0`, and an unconnected copy takes its draw, since ngspice draws nothing for a zero sigma and every later device's draw would shift. "Exact trim" interpolates between the trimmed code and its neighbour to exactly 1.200 V at 27 C, which takes out the R2 step's residue.
+
+| Group with mismatch | TC at its code | spread | R2 code | VREF 27 to -40 C | VREF 27 to 125 C | TC at exact trim |
 |---|---|---|---|---|---|---|
-| ss, 3.6 V, -40 C, wcs | 1.1916 V, 0.48 V | 0.82 mV, 15 and 12 | 70.2 deg | 88.4 deg | 66.2 dB | 9.7 us |
-| ss, 3.0 V, 125 C, wcs | 1.1868 V, 0.05 V | 0.73 mV, 15 and 12 | no operating point in 15 min | same | same | 8.9 us |
-| ff, 3.0 V, 125 C, bcs | 1.1733 V, 0.04 V | 3.04 mV, 14 and 2 | no operating point in 15 min | not run | not run | not run |
-| ff, 3.6 V, -40 C, bcs | not run | not run | not run | not run | not run | not run |
-| ss, 3.0 V, -40 C, bcs | not run | not run | not run | not run | not run | not run |
-| ff, 3.6 V, 125 C, wcs | not run | not run | not run | not run | not run | not run |
+| all (the sample) | 20.76 ppm/C | 3.94 mV | 21 | -0.28 mV | -3.93 mV | 13.93 ppm/C |
+| NPNs | 14.39 | 2.45 | 20 | -2.46 | -0.37 | 8.70 |
+| LV mirror | 11.41 | 2.22 | 14 | -1.74 | -2.21 | 17.06 |
+| HV cascodes | 11.11 | 2.15 | 14 | -1.76 | -2.14 | 12.47 |
+| resistors | 10.96 | 2.13 | 14 | -1.68 | -2.13 | 11.88 |
+| bias leg, switches, other blocks | 10.30 to 10.40 | 2.0 | 14 | -1.78 | -1.97 to -1.99 | not run |
+| none | 10.30 | 1.98 | 14 | -1.78 | -1.98 | 11.71 |
 
-Every figure that was reached meets its row. At 125 C with a 3.0 V supply the AC benches found no operating point: Newton from the node sets, gmin stepping and source stepping failed, and ngspice's transient fallback was still running after 15 minutes, although it was asked for 10 us. The trim runs at 27 C whatever the corner's temperature. These cases are listed in `signoff/pending`.
+Most of the excess is the R2 step's residue: the sample trims to 3.3 mV below 1.200 V, nearly half a step, and that residue is PTAT, 20.8 against 13.9 ppm/C at an exact trim. The NPNs' area draws move the untrimmed VREF by 54 mV and so decide where the sample falls between codes. The largest term that no trim removes is the LV mirror's: MP1 and MP3 drew 0.93 mV of threshold difference, which adds a nearly constant ΔVth/n to the delta-VBE instead of a PTAT term, so the 27 C trim leaves a slope. A mirror of four times the area (4/20 um) cut that sample to 10.7 ppm/C at an exact trim and typ to 10.1, but raised ff_hot by about 1 ppm/C through the larger gate current on the diode node and needs a redraw. With the worst sample well inside the aim it was not kept.
