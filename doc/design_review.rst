@@ -202,15 +202,16 @@ README.
    * - R21
      - The worst mismatch sample had 58 ppm/C after trim.
      - moderate
-     - With the leg off Y the worst of the samples that finished is 20.8
-       ppm/C. The largest term is the R2 step's residue, then the LV
-       mirror's offset; a mirror of four times the area was tried and not
+     - With the leg off Y the worst of 30 samples is 25.2 ppm/C in the
+       clean-clone run. The largest term is the R2 step's residue, then the
+       LV mirror's offset; a mirror of four times the area was tried and not
        kept.
      - vref_tc_mismatch, vref_spread; the group table in the design notes
    * - R22
      - The AC benches found no operating point at 125 C and 3.0 V.
      - moderate
-     - R16, and gmin 1e-13 in the AC benches' solve.
+     - R16, and Newton started from good-state node sets in the AC benches,
+       since ngspice's own start failed at scattered corners.
      - the crossing table in the design notes
    * - R23
      - No bench stepped the supply.
@@ -220,9 +221,9 @@ README.
    * - R24
      - The sign-off used 135 of its 150 CPU-minutes.
      - moderate
-     - Operating points over temperature fail to converge at scattered
-       points, so the sweeps keep their power-ups; the map's sweep was
-       halved.
+     - Not met: 109 CPU-minutes against the aim of 100. Operating points
+       over temperature fail to converge at scattered points, so the sweeps
+       keep their power-ups; the map's sweep was halved.
      - the README's clean-clone CI time
    * - R25
      - The start-up drew 0.46 uA asleep.

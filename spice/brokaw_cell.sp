@@ -56,7 +56,7 @@ XMP10e vref y vdd vdd sg13_hv_pmos w=2u l=1u ng=1 $ as XMP10a
 * indirect compensation
 * The loop current enters Y through MN2's source, so Y carries no capacitor
 * and MP10's gate follows VDD. Bottom plate on VREF, the node the load holds.
-XCC c2 vref cap_cmim w=36.5u l=36.5u $ 2 pF, 56 deg at ff_hot with a 170 kHz crossing
+XCC c2 vref cap_cmim w=36.5u l=36.5u $ 2 pF, 71 deg at ff_hot with a 227 kHz crossing
 
 * bias leg
 * A copy of Q1's current from the mirror's diode side, so that Y drives MP10

@@ -105,7 +105,7 @@ Figures here are from `signoff sim` at one corner, schematic unless an entry say
 
 **Extracted NPNs self-heat.** Magic writes npn13G2 instances without `selft=0`, so the extracted cell carried the kit's thermal nodes while the schematic did not. With them Newton stopped on a NaN in the HBT's temperature limit at typ. `make layout` now writes the extracted netlist with `selft=0` added to every NPN (`fulcra.extracted`, with tests), and `fulcra.toml` points the cell's `extracted` key at it. The second revision's sign-off ran its extracted cell with self-heating on.
 
-**Newton on the extracted cells.** Even without node sets and with the NPNs as in the schematic, ngspice's operating point (Newton, gmin and source stepping, transient fallback) failed at some points and not at their neighbours. With the resistor array redrawn the V-to-I loop bench failed at typ, and the leg fault's loop bench failed at typ, while a 1 Tohm shunt had solved both before. A matrix of the twelve AC operating points (loop, V-to-I and PSRR at three corners, and the fault's loop) solved 10 of 12 with the shunt and 12 of 12 with gmin at 1e-13 instead of 1e-12, which the AC benches now use. Operating points over temperature failed at 12 of 39 points at typ in the same way, so the TC and ratio benches keep their power-ups (see CPU time).
+**Newton on the extracted cells, and the node sets that stay.** Even with the bias leg off Y and the NPNs as in the schematic, ngspice's operating point from its own start (Newton, gmin and source stepping, transient fallback) failed at some corners and not at their neighbours, and which ones moved with any change: the redrawn resistor array, a 1 Tohm shunt, a gmin of 1e-13, even the order in which the OSDI models are loaded. In a whole sign-off run with gmin at 1e-13 the V-to-I loop at ss_cold and PSRR ran into the transient fallback, and at the crossings the loop at ss, 3.6 V, -40 C and the V-to-I loop there failed. The AC benches therefore keep node sets (`bench/good_state.sp`), taken from the operating point at the three corners and VDD-relative where the node follows VDD. They only start Newton near the state: with them every AC bench solved at the three corners, the six crossings and under the leg fault, in seconds. The solution is unique (the operating-point map finds one state with the kick released everywhere), so the node sets choose no state. Operating points over temperature failed at 12 of 39 points at typ in the same way, so the TC and ratio benches keep their power-ups (see CPU time).
 
 **Power-ups with mismatch.** In the first sign-off run of this revision 10 of 30 TC samples at typ stopped at "timestep too small" at Q1 about 20 us into the 50 us ramp, and a 30-sample run by hand lost 17. A current tolerance of 0.1 pA (default 1 pA) or a 0.2 us step limit each let all 21 failed power-ups of that run finish. The trim sweep, the TC and ratio benches and the model bench's power-ups now use the tighter tolerance. The operating-point map at -40 C and 3.6 V stopped the same way with a 1 us step and finishes with 0.5 us.
 
