@@ -123,7 +123,7 @@ Figures here are from `signoff sim` at one corner, schematic unless an entry say
 
 With attempt 1's detector replaced by an ideal release at a fixed supply level (a scratch copy only), a release at 2.0 to 2.4 V held the peak to 1.18 to 1.31 V at 125 C, but at -40 C the peak stayed at 1.46 to 1.62 V for any level from 2.0 to 2.8 V. In the cold the peak is not set by Y starting low. As the core takes hold, kickb and with it c1 and c2 rise by about 0.7 V within a microsecond, and c2 lifts VREF through the 2 pF compensation capacitor, while the loop can pull VREF back only at the Q1 and Q2 current difference over that capacitor, about 0.2 V/us. The row startup_peak stays in `signoff/pending`.
 
-**CPU time.** The sign-off's time is mostly power-up transients, one per temperature in the TC bench (31 runs at typ and one at each other corner) and the ratio bench (10 samples at each corner). Operating points over temperature would cost a fraction, but Newton failed at 12 of 39 temperature and supply points at typ, at no pattern, whatever the options, so the benches keep their power-ups. Cheaper power-ups were tried on the TC bench's 13 transients at typ (23 CPU-seconds): a 30 us ramp and shorter holds saved 15% but 3 of 30 mismatch samples then stopped at Q1; a looser charge or relative tolerance saved a third but 4 and 5 of the 13 power-ups aborted; KLU saved 11%; restarting each temperature from the 27 C state with `.ic` saved nothing, since the cost is the timepoints of the holds, not the ramp. The operating-point map's sweep was halved to 1.5 ms (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
+**CPU time.** The sign-off's time is mostly power-up transients, one per temperature in the TC bench (31 runs at typ and one at each other corner) and the ratio bench (10 samples at each corner). Operating points over temperature would cost a fraction, but Newton failed at 12 of 39 temperature and supply points at typ, at no pattern, whatever the options, so the benches keep their power-ups. Cheaper power-ups were tried on the TC bench's 13 transients at typ (23 CPU-seconds): a 30 us ramp and shorter holds saved 15% but 3 of 30 mismatch samples then stopped at Q1; a looser charge or relative tolerance saved a third but 4 and 5 of the 13 power-ups aborted; KLU saved 11%; restarting each temperature from the 27 C state with `.ic` saved nothing; shorter supply holds (130 us instead of 180 us) gave the same 30 samples but saved only 8% on a sample's 13 extracted power-ups (49 against 54 CPU-seconds), and were not kept. The operating-point map's sweep was halved to 1.5 ms (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
 
 **Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
