@@ -63,6 +63,8 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configur
 
 Beyond the sign-off corners, each block's benches ran at the six crossing corners (`make crossings`, table in `doc/notes.md`). Every row meets its limit there but two: the DC return ratio at ss, 3.0 V and 125 C (65), and the power-up peak, which misses 1.32 V everywhere. Both are in `signoff/pending` with every other open item.
 
+On the model, `make yield` trimmed 9995 of 10,000 mismatch-like draws within 5 mV of 1.200 V, with a median TC of 11.3 ppm/C and 99.99% of draws at or below 60 ppm/C, failures included (`doc/yield.md`, from the same run). The datasheet, `doc/datasheet.md`, was written at commit db24fb2 from the same run and its own curve benches, which add VREF during the line step, VREF on 1 us and 10 us ramps with their peaks, and IOUT over temperature in both ranges. The run's inputs differ from that commit only by a comment in `spice/brokaw_cell.sp`, as the datasheet says.
+
 | Brokaw cell | Resistor array |
 |---|---|
 | ![brokaw_cell layout](doc/brokaw_cell_layout.png) | ![brokaw_resistors layout](doc/brokaw_resistors_layout.png) |
