@@ -86,7 +86,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change only documents, the datasheet, the yield record and comments). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A machine with 2 cores would need about 55 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A machine with 2 cores would need about 55 minutes.
 
 ## Layout of the repository
 
