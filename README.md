@@ -15,7 +15,7 @@ FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a sen
 
 The Brokaw loop has no op-amp. Q1 (one npn13G2 unit) and Q2 (eight units) carry equal collector currents through a cascoded PMOS mirror, and Q2's collector node (Y) drives only the PMOS driver MP10, whose drain is VREF. The bases sit on the RA/RB tap (VBG), with VREF = VBG (1 + RA/RB) and a gain of 1.150 taken from the kit's VBE over temperature (`make tables`). The V-to-I converter forces VREF across R4, and the output mirror copies that current 1:1 or 1:5 into IOUT.
 
-The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD and PSRR at 10 kHz is 63 dB or more. The cascode gates (KICKB) sit on MN5 over two diode-connected units, fed with a copy of Q1's current. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current too (XML1), so Y closes no second loop, and the opened Brokaw loop has a positive DC return ratio of 2400 or more at every corner. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
+The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD and PSRR at 10 kHz is 63 dB or more. The cascode gates (KICKB) sit on MN5 over two diode-connected units, fed with a copy of Q1's current. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current too (XML1), so Y closes no second loop, and the opened Brokaw loop has a positive DC return ratio of 2400 or more at the three sign-off corners (65 at the slow, hot, low-supply crossing). The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
 
 ## Results
 
@@ -86,7 +86,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A machine with 2 cores would need about 55 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A second clean-clone run at 76721d5, after those commits, passed with the same verdicts and figures in 16 minutes 29 seconds and 108 CPU-minutes. A machine with 2 cores would need about 55 minutes.
 
 ## Layout of the repository
 
