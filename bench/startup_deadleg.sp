@@ -22,6 +22,12 @@ meas tran deadleg_start_kick_v find v(xfix.xbench.xcore.xstartup.kick) at=0
 meas tran deadleg_start_vdd_v find v(xfix.xbench.vdd) at=0
 meas tran deadleg_start_vcp_v find v(xfix.xbench.xcore.vcp) at=0
 meas tran deadleg_vref_v avg v(vref) from=280u to=300u
+
+* the start really was the dead leg
+* Should the held operating point fail, ngspice's transient fallback starts
+* from some other state, which these two figures show.
+let deadleg_start_vcp_drop_v = abs(deadleg_start_vdd_v - deadleg_start_vcp_v)
+print deadleg_start_vcp_drop_v
 meas tran deadleg_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=280u to=300u
 .endc
 .end
