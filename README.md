@@ -55,6 +55,7 @@ The project's own rows, in the same run:
 | startup_slow, VREF after a 2 ms ramp | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
 | startup_held, VREF from a zero state at full supply | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
 | startup_deadleg, VREF from a dead bias leg at full supply | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
+| startup_deadleg_start_kick and _start_vcp, that run starts with the kick on and VCP at VDD | kick at least 2.5 V, VCP within 0.05 V of VDD | 3.0 V, 3.2 mV | ss_cold and ff_hot, 125 C | met (run at 9accb6c, below) |
 | opmap_released and opmap_good, equilibria with the kick released | exactly one in each sweep direction | 1 | every corner, both temperature ends, 3.0 and 3.6 V | met |
 
 The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 227 kHz, with 68 to 116 dB of loop gain at DC. A supply step moves VREF by at most 4.6 mV. The start-up draws 0.23 uA asleep at typ. The AC benches reach the good state from node sets (`bench/good_state.sp`), which only start Newton near it. Newton from ngspice's own start failed at scattered corners, as `doc/notes.md` records.
@@ -86,7 +87,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A second clean-clone run at 76721d5, after those commits, passed with the same verdicts and figures in 16 minutes 29 seconds and 108 CPU-minutes. A machine with 2 cores would need about 55 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A second clean-clone run at 76721d5, after those commits, passed with the same verdicts and figures in 16 minutes 29 seconds and 108 CPU-minutes. A third at 9accb6c, which adds the two rows that check the dead-leg run's starting state, passed with the same figures in 16 minutes 46 seconds and 110 CPU-minutes. A machine with 2 cores would need about 55 minutes.
 
 ## Layout of the repository
 
