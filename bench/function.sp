@@ -10,7 +10,8 @@ save v(vref) v(iout) i(vsupply) i(v.xfix.xbench.vmeter) v(xfix.xbench.vdd)
 + v(xfix.xbench.xcore.vbg) v(xfix.xbench.xcore.e1) v(xfix.xbench.xcore.e2)
 + v(xfix.xbench.xcore.xcell.c1) v(xfix.xbench.xcore.xcell.c2) v(xfix.xbench.xcore.xcell.y)
 + v(xfix.xbench.xcore.xcell.a1) v(xfix.xbench.xcore.xcell.a2)
-+ v(xfix.xbench.xcore.xcell.pb) v(xfix.xbench.xcore.xcell.pn) v(xfix.xbench.xcore.xcell.ps)
++ v(xfix.xbench.xcore.xcell.pb) v(xfix.xbench.xcore.xcell.ps) v(xfix.xbench.xcore.xcell.vs)
++ v(xfix.xbench.xcore.kickb)
 tran 0.1u 300u uic
 
 * settled state
@@ -37,6 +38,14 @@ let q2_vcb_v = c2 - vbg
 let q1_vce_v = c1 - e1
 let q2_vce_v = c2 - e2
 print q1_vcb_v q2_vcb_v q1_vce_v q2_vce_v
+let npn_vcb_min_v = min(q1_vcb_v, q2_vcb_v)
+let npn_vcb_max_v = max(q1_vcb_v, q2_vcb_v)
+print npn_vcb_min_v npn_vcb_max_v
+
+* cascode level
+let vs_v = v(xfix.xbench.xcore.xcell.vs)[last]
+let kickb_v = v(xfix.xbench.xcore.kickb)[last]
+print vs_v kickb_v
 
 * Y against its two saturation edges (cascode VDS below, VSD above)
 let y_low_margin_v = y - c2
@@ -47,8 +56,7 @@ print y_low_margin_v y_high_margin_v
 let mp1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.a1)[last]
 let mp3_vsd_v = vdd_in - a2
 let mpb1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pb)[last]
-let mpn1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.pn)[last]
 let mps1_vsd_v = vdd_in - v(xfix.xbench.xcore.xcell.ps)[last]
-print mp1_vsd_v mp3_vsd_v mpb1_vsd_v mpn1_vsd_v mps1_vsd_v
+print mp1_vsd_v mp3_vsd_v mpb1_vsd_v mps1_vsd_v
 .endc
 .end

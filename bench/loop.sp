@@ -24,6 +24,9 @@ let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
 let kick_op_v = 0
+* A 1 Tohm shunt on every node lets ngspice's transient fallback finish at
+* ff_hot, where Newton from the node sets fails since the vs leg came in.
+option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
@@ -36,6 +39,13 @@ print const.vref_op_v const.kick_op_v const.good_state
 ac dec 20 0.01 1g
 let const.tv_re = real(-v(vref)/v(vsns))
 let const.tv_im = imag(-v(vref)/v(vsns))
+
+* c2 per volt of VREF
+* c2 must stay still while VREF moves, or the compensation capacitor carries
+* current of the wrong sign. The post script reads it at the crossing.
+let c2_per_vref = abs(v(xfix.xcore.xcell.c2)/v(vref))
+meas ac c2_per_vref_1k find c2_per_vref at=1k
+wrdata c2.txt c2_per_vref
 
 * current injection
 alter vprobe acmag = 0

@@ -1,4 +1,8 @@
-"""Worst phase margin of a loop bench's record."""
+"""Worst phase margin of a loop bench's record, and any other records at its crossing.
+
+Each argument FILE:NAME names a wrdata record whose NAME is printed at the
+first 0 dB crossing as NAME_unity.
+"""
 import os
 import sys
 from pathlib import Path
@@ -7,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.loop import LoopError, margins  # noqa: E402
+from fulcra.loop import LoopError, margins, value_at  # noqa: E402
 from fulcra.ngspice import NgspiceError, figures, wrdata  # noqa: E402
 
 
@@ -20,6 +24,11 @@ def main() -> int:
         record = wrdata(folder / "loop.txt")
         gain = record["loop_re"] + 1j * record["loop_im"]
         found = margins(record["frequency"], gain)
+        extra = {}
+        for argument in sys.argv[1:]:
+            name, _, column = argument.partition(":")
+            other = wrdata(folder / name)
+            extra[column] = value_at(other["frequency"], other[column], found["unity_hz"])
     except (OSError, KeyError, NgspiceError, LoopError) as exc:
         print(f"loop_margin: {exc}", file=sys.stderr)
         return 1
@@ -28,6 +37,8 @@ def main() -> int:
     print(f"unity_hz = {found['unity_hz']:.6g}")
     print(f"dc_gain_db = {found['dc_gain_db']:.3f}")
     print(f"dc_return = {found['dc_return']:.4g}")
+    for column, value in extra.items():
+        print(f"{column}_unity = {value:.4g}")
     return 0
 
 

@@ -15,6 +15,9 @@ Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
+* A 1 Tohm shunt on every node lets ngspice's transient fallback finish at
+* ff_hot, where Newton from the node sets fails since the vs leg came in.
+option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
@@ -27,11 +30,14 @@ ac dec 20 10 10meg
 let rejection_db = -db(v(vref))
 meas ac rejection_10k find rejection_db at=10k
 meas ac rejection_1meg find rejection_db at=1meg
+let kickb_per_vdd = abs(v(xfix.xcore.kickb))
+meas ac kickb_10k find kickb_per_vdd at=10k
 if const.good = 1
   let psrr_10k_db = rejection_10k
   let psrr_1meg_db = rejection_1meg
   let psrr_worst_db = vecmin(rejection_db)
-  print psrr_10k_db psrr_1meg_db psrr_worst_db
+  let kickb_per_vdd_mv = kickb_10k * 1000
+  print psrr_10k_db psrr_1meg_db psrr_worst_db kickb_per_vdd_mv
 end
 .endc
 .end

@@ -24,6 +24,9 @@ let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
 let kick_op_v = 0
+* A 1 Tohm shunt on every node lets ngspice's transient fallback finish at
+* ff_hot, where Newton from the node sets fails since the vs leg came in.
+option rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

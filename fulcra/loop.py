@@ -47,3 +47,18 @@ def margins(frequency, gain) -> dict:
         "dc_gain_db": float(db[0]),
         "dc_return": float(t[0].real),
     }
+
+
+def value_at(frequency, values, at_hz) -> float:
+    """A record's value at at_hz, linear in log frequency between its points."""
+    f = np.asarray(frequency, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if f.ndim != 1 or f.size < 2 or f.shape != v.shape:
+        raise LoopError(f"bad record: {f.shape} frequencies, {v.shape} values")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(v)) and np.isfinite(at_hz)):
+        raise LoopError("record holds NaN or inf")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise LoopError("frequency is not positive and strictly increasing")
+    if not f[0] <= at_hz <= f[-1]:
+        raise LoopError(f"{at_hz:g} Hz lies outside the record, {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(np.log10(at_hz), np.log10(f), v))

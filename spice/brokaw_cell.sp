@@ -93,19 +93,28 @@ XMPS2 sense vcp ps vdd sg13_hv_pmos w=2u l=1u ng=1 $ half of XMP2
 * With VREF at the rail both NPNs saturate, the mirror gets no current and
 * nothing lifts Y, which is a second DC state. XMND draws on the mirror's
 * diode side only when VREF runs 0.6 V or more above vs, so the mirror lifts
-* Y and MP10 lets go. In the good state its VGS is under 0.15 V.
+* Y and MP10 lets go. In the good state its VGS is -0.16 V or less.
 XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at ff_hot, 0.5/10 did not
 
 * cascode gate bias
-* kickb sits two VBEs and a VGS above ground, so c1 and c2 stay still when VREF
-* moves and the compensation cap works into a quiet node. Taken from VREF, as
-* in the first cut, c2 followed VREF and the cap did nothing. Through a large
-* resistor, c2 followed Q1's current and the cap fed it forward into VREF.
-* The start-up kicks this leg.
-XMPN1 pn x1 vdd vdd sg13_lv_pmos w=0.6u l=3u ng=1 $ as XML1
-XMPN2 kickb vcp pn vdd sg13_hv_pmos w=4u l=1u ng=1 $ as XMP2
-XMN5 kickb kickb vs vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, so c1 and c2 sit at vs
-XQV2 vs vs qv vss npn13G2 Nx=1 selft=0 $ upper VBE, vs 1.0 V hot to 1.5 V cold
-XQV qv qv vss vss npn13G2 Nx=1 selft=0 $ lower VBE, as XQV2
+* kickb sits a VGS above vs, which a delta-VBE leg of its own holds near
+* VBG + 0.3 V at every temperature, so Q1 and Q2 keep VCB of 0.3 to 0.5 V.
+* Two VBEs fed from Q1's copy fell 0.5 V from cold to hot and left the NPNs
+* at the knee at 125 C; a drop fed from Q1's copy would follow VREF and turn
+* the compensation round. The leg needs no current from Q1, so kickb is at
+* its working level before the core runs. The start-up kicks kickb, which
+* pushes current through MN5 into QVA and starts the leg.
+XMVA pv pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ 10 um2, the leg settles in microseconds at -40 C
+XMVB1 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ four units, QVA at 4x QVB's current
+XMVB2 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
+XMVB3 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
+XMVB4 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
+XMN5 kickb kickb vs vss sg13_hv_nmos w=1.6u l=1u ng=1 $ XMN1's current density, so c1 and c2 sit near vs
+XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 V, off the Early slope
+XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
+XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE resistor
+XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
+XRG vs nv vss rhigh w=0.5u l=660u b=0 $ 1.8 Mohm, PTAT drop near 0.7 V
+XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
 
 .ends brokaw_cell

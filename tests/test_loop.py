@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fulcra.loop import LoopError, margins
+from fulcra.loop import LoopError, margins, value_at
 
 F = np.logspace(-2, 9, 221)
 
@@ -76,3 +76,21 @@ def test_sign_matters():
 def test_bad_records_fail(frequency, gain):
     with pytest.raises(LoopError):
         margins(frequency, gain)
+
+
+def test_value_at_known_answer():
+    # linear in log frequency, so exact at any point between samples
+    values = 3 * np.log10(F) - 2
+    assert value_at(F, values, 1.7e5) == pytest.approx(3 * np.log10(1.7e5) - 2, abs=1e-9)
+    assert value_at(F, values, 1.7e5) != pytest.approx(value_at(F, values, 3.4e5), abs=0.1)
+
+
+def test_value_at_fails_outside_or_garbled():
+    with pytest.raises(LoopError):
+        value_at(F, np.ones_like(F), 1e10)
+    with pytest.raises(LoopError):
+        value_at(F, np.full_like(F, np.nan), 1e3)
+    with pytest.raises(LoopError):
+        value_at(F[::-1], np.ones_like(F), 1e3)
+    with pytest.raises(LoopError):
+        value_at(F[:5], np.ones(4), 1e-1)
