@@ -18,7 +18,7 @@ BLOCK_TEMPS = (-40, 125, 5)   # dc temp sweep of the block benches
 BRANCH_CURRENT = 1e-6         # Q1's collector current at 27 C
 AREA_RATIO = 8                # Q2 units over Q1 units
 MIRROR_DEVICE = "sg13_lv_pmos w=2u l=10u ng=1"
-MIRROR_GATES = 3.5            # MP1, MP3 and MPN1, and MPS1 at half width, on Q1's mirror node
+MIRROR_GATES = 3.5            # MP1, MP3 and ML1, and MPS1 at half width, on Q1's mirror node
 
 # unit counts of brokaw_resistors
 R1_UNITS = 8

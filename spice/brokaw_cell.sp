@@ -104,11 +104,11 @@ XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at f
 * the compensation round. The leg needs no current from Q1, so kickb is at
 * its working level before the core runs. The start-up kicks kickb, which
 * pushes current through MN5 into QVA and starts the leg.
-XMVA pv pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ 10 um2, the leg settles in microseconds at -40 C
-XMVB1 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ four units, QVA at 4x QVB's current
-XMVB2 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
-XMVB3 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
-XMVB4 kickb pv vdd vdd sg13_hv_pmos w=1u l=10u ng=1 $ as XMVB1
+XMVA pv pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ 20 um2, the leg settles in microseconds at -40 C and its 4:1 holds at 3.0 V, 125 C
+XMVB1 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ four units, QVA at 4x QVB's current
+XMVB2 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
+XMVB3 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
+XMVB4 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
 XMN5 kickb kickb vs vss sg13_hv_nmos w=1.6u l=1u ng=1 $ XMN1's current density, so c1 and c2 sit near vs
 XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 V, off the Early slope
 XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
