@@ -24,9 +24,12 @@ let tv_re = 0
 let tv_im = 0
 let vref_op_v = 0
 let kick_op_v = 0
-* A 1 Tohm shunt on every node lets ngspice's transient fallback finish at
-* ff_hot, where Newton from the node sets fails since the vs leg came in.
-option rshunt=1e12
+* gmin 1e-11 and a 1 Tohm shunt on every node let Newton reach the state at
+* the hot corners.
+* With the default ngspice fell back to its transient operating point, whose
+* end state gave PSRR 41 to 53 dB at ff_hot where a transient ripple run
+* gives 65 dB.
+option gmin=1e-11 rshunt=1e12
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
