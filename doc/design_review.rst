@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reading and hand
 calculation only (R1 to R8). A second reading of the plan added two cases on
 the benches (C1, C2), which we checked by simulation. The revision after the
 first cut was reviewed again (R9 to R15), and the revision after the drawn
-core a third time (R16 to R27). The table gives each
+core a third time (R16 to R27), and the revision with the bias leg off Y a
+fourth time (R28 to R34). The table gives each
 failing case, its severity, the fix and the test or run that covers it. Where
 a figure is quoted it comes from the schematic in the sign-off run named in the
 README.
@@ -165,8 +166,11 @@ README.
        node sets.
      - serious
      - Bias leg fed by XML1, a copy of Q1's current from the mirror's diode
-       side. No node sets remain in the AC benches.
-     - own row brokaw_dc_return (at least 10) at every corner on the
+       side. The AC benches keep node sets (``bench/good_state.sp``) because
+       Newton from ngspice's own start failed at scattered corners; the
+       operating-point map shows one state with the kick released, so they
+       choose no state.
+     - own row brokaw_dc_return (at least 1000) at every corner on the
        extracted cell; planted fault leg_gate_on_y
    * - R17
      - A leg fed from Q1's copy has a dead state that KICKB cannot lift, and
@@ -240,4 +244,54 @@ README.
        rhigh.
      - serious
      - Belongs to the curvature-corrected variant, not built yet.
+     - signoff/pending
+   * - R28
+     - vs was two diode-connected units, so it fell 0.5 V from -40 to 125 C
+       and Q1 and Q2 ran at VCB of 0.05 V when hot; the DC return ratio was
+       65 at ss, 3.0 V, 125 C and PSRR 46 dB at a hot crossing.
+     - serious
+     - vs from a delta-VBE leg of its own (XQVA, XQVB, a 4:1 PMOS mirror,
+       RV in rppd and rhigh, RG in rhigh). VCB is 0.31 to 0.50 V at the
+       three corners and both temperature ends, and 0.30 to 0.51 V at the
+       six crossings.
+     - own rows npn_vcb_low and npn_vcb_high at every corner, -40 and
+       125 C; brokaw_dc_return; the crossing table in the design notes
+   * - R29
+     - A vs made from a copy of Q1's current turns the compensation round.
+     - serious
+     - The leg takes no current from Q1 and MN5 carries the leg's own
+       current, so c2 moves 0.13 to 0.16 V per volt of VREF at the 0 dB
+       crossing.
+     - loop bench figure c2_per_vref_unity; brokaw_stability
+   * - R30
+     - A supply threshold that falls with temperature cannot fit the hold's
+       window.
+     - serious
+     - Not built. With an ideal release the window is 2.7 to 2.9 V at
+       -40 C and 2.5 to 2.9 V at 125 C; no device-drop detector that stays
+       in it at the three corners has been found yet.
+     - signoff/pending (supply_hold)
+   * - R31
+     - The kick follower cannot bring KICKB to its working level in the
+       cold.
+     - moderate
+     - KICKB now comes from the vs leg, which runs without Q1. The cold
+       peak fell from 1.68 to about 1.4 V at ss_cold with the fast leg
+       mirror; the hot peak still needs the hold.
+     - startup_peak (pending)
+   * - R32
+     - A resistive detector divider is as large as the rest of the IP.
+     - moderate
+     - Not built, with the hold (R30).
+     - signoff/pending (supply_hold)
+   * - R33
+     - A detector whose released state is the default releases at 0 V when
+       hot.
+     - moderate
+     - Not built, with the hold (R30); its planted fault waits for it.
+     - signoff/pending (supply_hold, hold_fault)
+   * - R34
+     - VREF's noise is not given.
+     - moderate
+     - Belongs to the noise work, not built yet.
      - signoff/pending
