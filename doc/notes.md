@@ -127,6 +127,26 @@ With attempt 1's detector replaced by an ideal release at a fixed supply level (
 
 **Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
+## Fourth revision: cascode level from a leg of its own
+
+Figures here are from `signoff sim ... --schematic` at one corner, run by hand on 2026-12-26, unless an entry names the sign-off run.
+
+**NPNs at the knee when hot.** vs was two diode-connected units fed from Q1's copy, so it fell from 1.5 V at -40 C to 1.0 V at 125 C and Q1 and Q2 ran at VCB near 0.05 V at every hot corner. vs now comes from a delta-VBE leg of its own: QVA (diode) carries four times QVB's current through a 4:1 HV PMOS mirror, QVB's emitter resistor RV sets the current, and RG lifts vs a PTAT drop above QVA's VBE. MN5 carries the leg's own current, so KICKB no longer needs Q1 to run. VCB is now 0.31 to 0.50 V at the three corners and both temperature ends (own rows npn_vcb_low and npn_vcb_high), and 0.30 to 0.51 V at the six crossings.
+
+**A VBE plus a PTAT drop is not flat at 1.4 V.** With RV and RG both in rhigh, vs rose by 1.6 mV/K, because the zero-TC sum of a VBE and a PTAT drop lies near 1.0 V for this model, and the level we need (VBG + 0.35 V) sits well above it. Half of RV in rppd makes RG/RV fall with temperature by about 0.1%/K, which flattens vs to within 0.14 V from -40 to 125 C at each corner. The resistor corners then move vs the right way at the sign-off corners (wcs lifts it in the cold, bcs lowers it when hot).
+
+**QVB on the Early slope.** With QVB's collector on the mirror's diode node its VCE was about 2.4 V, past the model's 1.6 V, and KICKB moved 120 mV per volt of VDD. MNVC, an HV NMOS with its gate on KICKB, now holds QVB's collector near 1.45 V. A 4 um wide single PMOS for the 4:1 side gave another ratio than four 1 um units, so the mirror is built of units.
+
+**Leg speed against its supply rejection.** With the mirror at 1/20 um the leg took 20 us to settle after the kick released in the cold, and an ideal hold released at 2.7 V still left 2.1 V of peak at typ, -40 C. At 0.5/5 um it settles in microseconds and the same ideal hold gave 1.18 to 1.31 V at every corner and both temperature ends. The short mirror moved KICKB by up to 77 mV per volt of VDD at ff, 3.0 V, 125 C and cost PSRR at the hot crossings, so the mirror is 2/10 um: KICKB moves 5 to 10 mV per volt of VDD at the three corners, the DC return ratio is at least 1000 at every crossing, and the hold (not built) will want the leg faster again.
+
+**Latch breaker on vs.** XMND's source stays on vs. Moved to c1 it left a second state near 1.02 to 1.15 V at -40 C with the kick released, and with XMND removed VREF latched at the rail at every corner on every start.
+
+**AC operating points at the hot corners.** With the leg in, Newton from the node sets failed at ff_hot and the AC benches ran on ngspice's transient fallback. Its end state gave PSRR at ff_hot anywhere from 41 to 53 dB depending on the fallback's time settings, where a transient run with 10 mV of 10 kHz ripple on VDD gives 65 dB. A gmin of 1e-11 with the 1 Tohm shunt lets Newton's gmin stepping reach the state at the three corners and four of the six crossings (65.8 dB at ff_hot). At ss, 3.0 V, 125 C and ff, 3.0 V, 125 C the fallback still runs, so their figures in the crossing table are marked.
+
+**Power-up peak without the hold.** With the leg the cold peak no longer comes from KICKB stepping, but Y still starts low, and XMND now pulls VREF out of the rail only once it passes vs + VTH, which is higher than before when hot. The peak on the 10 us ramp is 1.3 to 3.1 V. With an ideal release on VDD (a scratch copy only) the window is 2.7 to 2.9 V at -40 C and 2.5 to 2.9 V at 125 C. No detector of device drops was built that stays in that window at the three corners: VDD against KICKB plus an LV PMOS VSG lands at 2.50 to 2.90 V but puts 1.35 V on an LV gate at 3.6 V, and VDD against vs plus an HV VGS and VSG drifts from 2.39 to 3.0 V. The hold stays in `signoff/pending`.
+
+**KICKB's supply rejection and node impedance.** KICKB sits on MN5 over RG (1.8 Mohm), so its node impedance is about 2 Mohm, not the 100 kohm we aimed at, and it moves 5 to 10 mV per volt of VDD at 10 kHz at the three corners (aim 1 mV/V). VREF's PSRR at 10 kHz is 59 to 66 dB at the corners and 55 to 66 dB at the crossings, under the 60 dB aim at ss_cold and the hot, low-supply crossings. Both are in `signoff/pending`.
+
 ## Model
 
 The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
@@ -144,6 +164,21 @@ The model bench fits the Verilog-A model from block benches at the sign-off's co
 The switch gate current and leakage are the circuit's, and the transistors' rows include them. The mirror's gate current raises VREF at hot by about 0.6 mV at ff_hot, which is part of the vref_tc figure there.
 
 ## Crossing runs
+
+With the vs leg (commit of this revision, schematic of every block, `signoff sim bench/crossings.toml BENCH --corner CORNER --schematic`, 2026-12-26), the function, loop and PSRR benches at the six crossings. The other crossing benches (trim, V-to-I loop, start-up, line step, ramps) were not rerun with the leg; their figures below are from the third revision. Passives are res, cap and hbt together. Where ngspice's operating point came from its transient fallback the figure is marked (t), which at ff_hot gave PSRR 12 to 24 dB off a transient ripple run, so those two figures are not trusted.
+
+| Corner | VREF | Q1/Q2 VCB | loop margin | DC return | c2 per V of VREF at crossing | PSRR 10 kHz | KICKB per V of VDD |
+|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.1918 V | 0.379 to 0.381 V | 93.3 deg | 6.0e5 | 0.147 | 61.4 dB | 7.8 mV |
+| ss, 3.0 V, 125 C, wcs | 1.1875 V | 0.496 V | 92.8 deg | 16500 | 0.139 | 56.4 dB (t) | 15 mV (t) |
+| ff, 3.0 V, 125 C, bcs | 1.1739 V | 0.359 to 0.360 V | 90.7 deg (t) | 681 (t) | 0.096 (t) | 64.9 dB (t) | 20 mV (t) |
+| ff, 3.6 V, -40 C, bcs | 1.1839 V | 0.306 to 0.308 V | 91.3 deg | 2.5e5 | 0.151 | 66.1 dB | 4.9 mV |
+| ss, 3.0 V, -40 C, bcs | 1.1842 V | 0.297 to 0.299 V | 92.1 deg | 1.8e5 | 0.157 | 64.0 dB | 6.6 mV |
+| ff, 3.6 V, 125 C, wcs | 1.1871 V | 0.508 to 0.509 V | 92.3 deg | 2105 | 0.134 | 60.4 dB | 7.5 mV |
+
+The ss hot crossing's DC return ratio rose from 65 to 16500. At ff, 3.0 V, 125 C the loop bench's operating point came from the transient fallback and read 681; the same bench read 1078 and 1368 with other leg mirror sizes, so this figure is not settled and stays on the pending list.
+
+The third revision's crossing runs follow.
 
 Each bench of `bench/crossings.toml` at its six crossing corners (the `make crossings` list: function, trim, loop, V-to-I loop, PSRR, start-up, line step and power-up ramps), with `brokaw_cell` and `brokaw_resistors` extracted, run once outside CI with `signoff sim` on 2026-12-26 at commit 38dc1a7 (circuit as at 1b393ab). Passives are res, cap and hbt together. Every run finished and every operating point solved from the good-state node sets.
 
