@@ -275,9 +275,11 @@ README.
      - The kick follower cannot bring KICKB to its working level in the
        cold.
      - moderate
-     - KICKB now comes from the vs leg, which runs without Q1. The cold
-       peak fell from 1.68 to about 1.4 V at ss_cold with the fast leg
-       mirror; the hot peak still needs the hold.
+     - KICKB now comes from the vs leg, which runs without Q1. With an
+       ideal release at 2.7 to 2.8 V and the leg mirror at 0.5/5 um the
+       10 us ramp peaked at 1.18 to 1.31 V at every corner and temperature
+       end; the mirror is 2/10 um for supply rejection, and the hold is not
+       built.
      - startup_peak (pending)
    * - R32
      - A resistive detector divider is as large as the rest of the IP.
