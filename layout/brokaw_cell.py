@@ -22,6 +22,8 @@ DRIVER = {"w": "2u", "l": "1u", "ng": "1"}
 COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
 LATCH_BREAKER = {"w": "2u", "l": "1u", "ng": "1"}
+LEG_NMOS = {"w": "1.6u", "l": "1u", "ng": "1"}
+LEG_MIRROR = {"w": "1u", "l": "10u", "ng": "1"}
 COMPENSATION = {"w": "36.5u", "l": "36.5u"}
 DECOUPLING = {"w": "25.8u", "l": "25.8u"}
 RC_SEGMENTS = 4
@@ -47,7 +49,19 @@ LV_GAP = 0.92
 
 # Small copies of the mirror's diode side as (size, drain, gate), right of the
 # group in its bottom row, so that their drains reach channel C without a riser
-COPIES = [(LEG_COPY, "pl", "x1"), (LEG_COPY, "pn", "x1"), (SENSE_COPY, "ps", "x1")]
+COPIES = [(LEG_COPY, "pl", "x1"), (SENSE_COPY, "ps", "x1")]
+
+# Delta-VBE leg mirror drains, one HV unit above each LV column, MVA in the centre
+LEG_MIRROR_DRAINS = ["kickb", "kickb", "pv", "kickb", "kickb"]
+
+# Delta-VBE leg resistors as (name, kind, segment length, segments, first
+# net, last net, x). An even count of segments puts both ends at the bottom.
+# RV2 sits beside RG, so that the rhigh parts of the ratio match. RV keeps its
+# pSD 1.4 um from theirs, since rhigh's pSD and nSD must be identical (Rhi.b).
+LEG_RESISTORS = [("rg", "rhigh", 33.0, 20, "vs", "nv", 48.0),
+                 ("rv2", "rhigh", 33.0, 2, "vss", "ev2", 64.0),
+                 ("rv", "rppd", 34.5, 10, "ev2", "ev", 67.1)]
+SEGMENT_PITCH = 0.8
 
 # Rows above the array
 HV_PITCH = 3.0
@@ -267,13 +281,14 @@ def build(out_folder):
     lv = kit_pcell(library, "pmos", LV_UNIT, f"{CELL}_lv_unit", folder)
     copies = {"pl": kit_pcell(library, "pmos", LEG_COPY, f"{CELL}_leg_copy", folder),
               "ps": kit_pcell(library, "pmos", SENSE_COPY, f"{CELL}_sense_copy", folder)}
-    copies["pn"] = copies["pl"]
     cascode = kit_pcell(library, "pmosHV", CASCODE, f"{CELL}_cascode", folder)
     sense_cascode = kit_pcell(library, "pmosHV", SENSE_CASCODE, f"{CELL}_sense_cascode", folder)
     driver = kit_pcell(library, "pmosHV", DRIVER, f"{CELL}_driver", folder)
     collector_cascode = kit_pcell(library, "nmosHV", COLLECTOR_CASCODE, f"{CELL}_collector_cascode", folder)
     bias = kit_pcell(library, "nmosHV", BIAS_NMOS, f"{CELL}_bias", folder)
     breaker = kit_pcell(library, "nmosHV", LATCH_BREAKER, f"{CELL}_latch_breaker", folder)
+    leg_nmos = kit_pcell(library, "nmosHV", LEG_NMOS, f"{CELL}_leg_nmos", folder)
+    leg_mirror = kit_pcell(library, "pmosHV", LEG_MIRROR, f"{CELL}_leg_mirror", folder)
     compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
     decoupling = kit_pcell(library, "cmim", DECOUPLING, f"{CELL}_decoupling", folder)
     resistor = kit_pcell(library, "rhigh", RC, f"{CELL}_rc", folder)
@@ -283,10 +298,10 @@ def build(out_folder):
     hv_top = max(microns(size["w"]) for size in (CASCODE, SENSE_CASCODE, DRIVER))
     lv_w, lv_l = microns(LV_UNIT["w"]), microns(LV_UNIT["l"])
     lv_pitch = lv_l + 0.68 + LV_GAP
-    channels = [("B", ["kickb", "kickn", "x1", "vref", "y", "vbp", "sense", "vcp"]),
-                ("C", ["pc", "ps", "pn", "pl", "vdd", "a1", "a2", "pb"]),
+    channels = [("B", ["pv", "kickb", "kickn", "x1", "vref", "y", "vbp", "sense", "vcp"]),
+                ("C", ["pc", "ps", "pl", "vdd", "a1", "a2", "pb"]),
                 ("L01", ["x1", "vbp", "vdd", "a1", "pb", "a2"]),
-                ("L2", ["x1", "vbp", "vdd"])]
+                ("L2", ["x1", "vbp", "vdd", "kickb", "pv"])]
     span = {name: (len(nets) - 1) * TRACK_PITCH for name, nets in channels}
     y_m = ROW_M
     base_b = y_m + nmos_top + 1.1
@@ -296,19 +311,21 @@ def build(out_folder):
     base_l01 = y_l[0] + lv_w + 1.0
     y_l.append(base_l01 + span["L01"] + 0.7)
     base_l2 = y_l[1] + lv_w + 1.0
+    y_v = base_l2 + span["L2"] + 1.1
     d.channel("A", y_m - 1.8, ["c1", "c2", "vs"])
-    d.channel("D", -7.1, ["vs"])
+    d.channel("D", -7.4, ["qvc", "nv", "ev", "vs", "vss", "ev2"])
     for (name, nets), base in zip(channels, (base_b, base_c, base_l01, base_l2)):
         d.channel(name, base, nets)
 
     inner, ring = npn_array(d, npn)
     ring_top = inner[3] + ring / 2
 
-    # Collector cascodes and bias leg NMOS, gates up; their gate and drain
+    # MN5, collector cascodes and bias leg NMOS, gates up; their gate and drain
     # stubs sit between those of the PMOS row above
-    cascodes = (("vs", "kickb"), ("c1", "x1"), ("c2", "y"))
-    for index, (source, drain) in enumerate(cascodes):
-        device = Mos(d, collector_cascode, COLLECTOR_CASCODE, NMOS_X + index * HV_PITCH, y_m)
+    cascodes = ((leg_nmos, LEG_NMOS, "vs", "kickb"), (collector_cascode, COLLECTOR_CASCODE, "c1", "x1"),
+                (collector_cascode, COLLECTOR_CASCODE, "c2", "y"))
+    for index, (cell, size, source, drain) in enumerate(cascodes):
+        device = Mos(d, cell, size, NMOS_X + index * HV_PITCH, y_m)
         d.stub("A", source, device.left, y_m + 0.1)
         device.gate("B", "kickb", True)
         device.terminal("right", "B", drain, True)
@@ -317,6 +334,13 @@ def build(out_folder):
         d.rect(METAL1, device.left - 0.08, ring_top, device.left + 0.08, y_m + 0.1)
         device.gate("B", "kickn", True)
         device.terminal("right", "B", drain, True)
+
+    # MNVC right of the array, its source straight down to QVB on Metal3
+    device = Mos(d, leg_nmos, LEG_NMOS, inner[2] + ring + 1.05, y_m)
+    d.via(device.left, y_m + 0.3, 1, 3)
+    d.riser("qvc", device.left, ["D"], ends=[y_m + 0.3])
+    device.gate("B", "kickb", True)
+    device.terminal("right", "B", "pv", True)
     nmos_end = device.x + device.l + 0.68
 
     # Latch breaker left of the cascodes, so only vref's track grows and y's stays as it was
@@ -333,7 +357,6 @@ def build(out_folder):
            (cascode, CASCODE, "a2", "y", "vcp")]
     row += [(driver, DRIVER, "vdd", "vref", "y")] * 5
     row += [(cascode, CASCODE, "pl", "kickn", "vcp"),
-            (cascode, CASCODE, "pn", "kickb", "vcp"),
             (sense_cascode, SENSE_CASCODE, "ps", "sense", "vcp"),
             (cascode, CASCODE, "pc", "vcp", "vcp")]
     for index, (cell, size, source, drain, gate) in enumerate(row):
@@ -368,7 +391,20 @@ def build(out_folder):
         for x in (0.6, row_ends[level] + 0.62):
             tap(d, x, y, x + 1.0, y + 1.0, p_type=False)
             d.stub(below, "vdd", x + 0.5, y + 0.1)
-    d.rect(NWELL, -2.9, y_p - 0.62, row_ends[0] + 2.2, base_l2 + span["L2"] + 0.8)
+
+    # Delta-VBE leg mirror above the LV group, gates down
+    for col, drain in enumerate(LEG_MIRROR_DRAINS):
+        device = Mos(d, leg_mirror, LEG_MIRROR, LV_X + col * lv_pitch, y_v)
+        device.terminal("left", "L2", "vdd", False)
+        device.terminal("right", "L2", drain, False)
+        device.gate("L2", "pv", False)
+    d.rect(THICK_OXIDE, LV_X - 0.27, y_v - 0.62, lv_end + 0.27, y_v + lv_w + 0.62)
+    for x in (0.6, lv_end + 0.62):
+        tap(d, x, y_v, x + 1.0, y_v + 1.0, p_type=False)
+        d.stub("L2", "vdd", x + 0.5, y_v + 0.1)
+    d.rect(NWELL, -2.9, y_p - 0.62, row_ends[0] + 2.2, y_v + lv_w + 0.8)
+    for index, net in enumerate(("kickb", "pv")):
+        d.riser(net, nmos_end + 1.3 + 0.8 * index, ["B", "L2"])
 
     # Risers on the left of the PMOS rows
     for index, net in enumerate(("x1", "vbp", "vdd", "a1", "a2", "pb")):
@@ -383,21 +419,34 @@ def build(out_folder):
         d.via(x, rc_y + 0.28, 1, 3)
         d.riser(net, x, ["C"], ends=[rc_y + 0.28])
 
-    # VS diode pair below the array, QV then QV2
-    qx, qy = 5.0, inner[1] - ring - 4.6
+    # Delta-VBE leg NPNs below the array: QVA a diode on nv with its emitter
+    # on the ring, QVB with its base on QVA's strap
+    qx, qy = 3 * NPN_PITCH[0], inner[1] - ring - 4.6
     qx2 = qx + NPN_PITCH[0]
     for x in (qx, qx2):
         top.add(gdstk.Reference(npn, (x, qy)))
-        d.rect(METAL1, x + 0.9, qy - 1.26, x + 1.5, qy - 1.02)
-        d.rect(METAL1, x + 0.9, qy + 1.01, x + 1.5, qy + 1.25)
-        d.rect(METAL1, x + 1.2, qy - 1.26, x + 1.5, qy + 1.25)
+    d.rect(METAL1, qx + 0.9, qy + 1.01, qx + 1.5, qy + 1.25)
+    d.rect(METAL1, qx + 0.9, qy - 1.26, qx2 - 0.9, qy - 1.02)
+    d.rect(METAL1, qx + 1.2, qy - 1.26, qx + 1.5, qy + 1.25)
     d.rect(METAL2, qx - 1.6, qy - 0.3, qx - 0.8, qy + 0.3)
     d.square(VIA1, qx - 1.35, qy, VIA)
     d.rect(METAL1, qx - 1.5, qy - 0.15, qx - 1.2, inner[1] - ring / 2)
-    d.rect(METAL2, qx + 1.2, qy - 0.3, qx2 - 0.8, qy + 0.3)
-    d.square(VIA1, qx + 1.35, qy, VIA)
-    d.stub("D", "vs", qx2 + 1.35, qy + 1.1, STUB)
+    d.stub("D", "nv", qx + 1.35, qy + 1.1, STUB)
+    d.stub("D", "qvc", qx2 + 0.5, qy + 1.1, STUB)
+    d.square(VIA2, qx2, qy, VIA)
+    d.riser("ev", qx2, ["D"], ends=[qy])
+    d.stub("D", "vss", inner[2] + ring / 2, inner[1] - ring / 2, PAD)
     d.riser("vs", inner[2] + ring + 3.5, ["D", "A"])
+
+    # Delta-VBE leg resistors right of the VCP resistor, ends down to channel D
+    head_y = -3.0
+    for name, kind, length, segments, first, last, x in LEG_RESISTORS:
+        parameters = {"w": "0.5u", "l": f"{length:g}u", "b": "0", "NumberOfSegments": str(segments),
+                      "SegmentConnection": "Serial", "SegmentSpacing": f"{SEGMENT_PITCH:g}u"}
+        cell = kit_pcell(library, kind, parameters, f"{CELL}_{name}", folder)
+        top.add(gdstk.Reference(cell, (x, head_y + 0.28)))
+        d.stub("D", first, x + 0.25, head_y, STUB)
+        d.stub("D", last, x + 0.25 + (segments - 1) * SEGMENT_PITCH, head_y, STUB)
 
     # Capacitors in a column on the right, each with a TopMetal1 tab from its top
     # plate and a Metal5 tab from its bottom plate to risers on its left

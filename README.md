@@ -60,7 +60,7 @@ The project's own rows, in the same run:
 
 The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 227 kHz, with 68 to 116 dB of loop gain at DC. A supply step moves VREF by at most 4.6 mV. The start-up draws 0.23 uA asleep at typ. The AC benches reach the good state from node sets (`bench/good_state.sp`), which only start Newton near it. Newton from ngspice's own start failed at scattered corners, as `doc/notes.md` records.
 
-The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 11910 um2, wiring capacitance of Y to nets other than VDD 8.6 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start (VREF 0.29 to 1.76 V); R2 trim bits 0 and 1 swapped at the top level fail the model row (10.6 mV at ff_hot), which no transistor row sees; and the bias leg's gate put back on Y, in the netlist and the layout alike, fails brokaw_dc_return (70 at ff_hot).
+The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 11910 um2, wiring capacitance of Y to nets other than VDD 8.7 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start (VREF 0.29 to 1.76 V); R2 trim bits 0 and 1 swapped at the top level fail the model row (10.6 mV at ff_hot), which no transistor row sees; and the bias leg's gate put back on Y, in the netlist and the layout alike, fails brokaw_dc_return (70 at ff_hot).
 
 Beyond the sign-off corners, each block's benches ran at the six crossing corners (`make crossings`, table in `doc/notes.md`). Every row meets its limit there but two: the DC return ratio at ss, 3.0 V and 125 C (65), and the power-up peak, which misses 1.32 V everywhere. Both are in `signoff/pending` with every other open item.
 
