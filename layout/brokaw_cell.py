@@ -23,7 +23,7 @@ COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
 LATCH_BREAKER = {"w": "2u", "l": "1u", "ng": "1"}
 LEG_NMOS = {"w": "1.6u", "l": "1u", "ng": "1"}
-LEG_MIRROR = {"w": "1u", "l": "10u", "ng": "1"}
+LEG_MIRROR = {"w": "2u", "l": "10u", "ng": "1"}
 COMPENSATION = {"w": "36.5u", "l": "36.5u"}
 DECOUPLING = {"w": "25.8u", "l": "25.8u"}
 RC_SEGMENTS = 4
@@ -398,11 +398,16 @@ def build(out_folder):
         device.terminal("left", "L2", "vdd", False)
         device.terminal("right", "L2", drain, False)
         device.gate("L2", "pv", False)
-    d.rect(THICK_OXIDE, LV_X - 0.27, y_v - 0.62, lv_end + 0.27, y_v + lv_w + 0.62)
+    leg_w = microns(LEG_MIRROR["w"])
+    d.rect(THICK_OXIDE, LV_X - 0.27, y_v - 0.62, lv_end + 0.27, y_v + leg_w + 0.62)
+    # N-taps at both ends and along the top, so the middle units keep LU.a
+    strip = y_v + leg_w + 1.0
     for x in (0.6, lv_end + 0.62):
-        tap(d, x, y_v, x + 1.0, y_v + 1.0, p_type=False)
+        tap(d, x, y_v, x + 1.0, y_v + leg_w, p_type=False)
         d.stub("L2", "vdd", x + 0.5, y_v + 0.1)
-    d.rect(NWELL, -2.9, y_p - 0.62, row_ends[0] + 2.2, y_v + lv_w + 0.8)
+        d.rect(METAL1, x, y_v, x + 1.0, strip + 1.0)
+    tap(d, 0.6, strip, lv_end + 1.62, strip + 1.0, p_type=False)
+    d.rect(NWELL, -2.9, y_p - 0.62, row_ends[0] + 2.2, strip + 1.8)
     for index, net in enumerate(("kickb", "pv")):
         d.riser(net, nmos_end + 1.3 + 0.8 * index, ["B", "L2"])
 
