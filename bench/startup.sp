@@ -9,7 +9,11 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
-tran 0.1u 300u uic
+* Without the 1 Tohm shunt and the 0.1 pA current tolerance the ramp stopped
+* at Q1 with "timestep too small" at typ, 125 C and ss_cold, -40 C once the
+* hold came in.
+option rshunt=1e12 abstol=1e-13
+tran 0.1u 300u 0 0.05u uic
 wrdata startup_vref.txt v(vref)
 
 * end state, the reference for settling

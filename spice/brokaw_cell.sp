@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense hold
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -114,7 +114,35 @@ XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 
 XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
 XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE resistor
 XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
-XRG vs nv vss rhigh w=0.5u l=660u b=0 $ 1.8 Mohm, PTAT drop near 0.7 V
+XRG vs nv vss rhigh w=0.5u l=620u b=0 $ 1.7 Mohm, PTAT drop near 0.65 V, VCB 0.27 to 0.46 V
 XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
+
+* power-up hold
+* HOLD keeps Y at VDD, so MP10 stays off until the detector below sees
+* enough supply for the core to take over. Released, its gate sits at VDD
+* and follows it.
+XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side mirror's 1 uA; at 1/1 the take-over stopped ngspice at Q1
+
+* supply hold detector
+* hold rises once VDD clears kickb by an LV PMOS VSG, which needs the vs leg
+* at its working level and headroom above it. The chain's current is a copy
+* of the leg's and must outrun half of another copy, so a leg that is still
+* starting releases nothing. hold starts at zero on every power-up, and with
+* every current zero the start-up's sink and XCH keep it there. The devices
+* on pv sit here, since 14 fF of wire to VSS on pv made KICKB jump by 0.2 V
+* on a 1 us supply step.
+XMHR hr pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ one vs leg unit, the chain's current
+XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb
+XMHC hn vbg hs vdd sg13_hv_pmos w=1u l=1u ng=1 $ cascode, keeps the LV device's VSD near 1 V
+XMHD hn hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ chain current into a mirror
+XMHO hm hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ as XMHD
+XMHO2 hw hn vss vss sg13_hv_nmos w=4u l=4u ng=1 $ four more once released, for hysteresis
+XMHT hm hold hw vss sg13_hv_nmos w=1u l=1u ng=1 $ switch, on while hold is high
+XMHP hm hm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
+XMHQ hold hm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ chain copy into hold
+XMHL hl pv vdd vdd sg13_hv_pmos w=1u l=20u ng=1 $ a quarter of XMHR
+XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
+XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ a quarter of a leg unit out of hold
+XCH hold vss cap_cmim w=12u l=12u $ 0.2 pF, holds HOLD on through fast ramps and slows its release; without it ngspice stopped at Q1 as HOLD let go
 
 .ends brokaw_cell
