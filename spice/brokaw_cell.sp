@@ -128,7 +128,7 @@ XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side 
 * at its working level and headroom above it. The chain's current is a copy
 * of the leg's and must outrun half of another copy, so a leg that is still
 * starting releases nothing. hold starts at zero on every power-up, and with
-* every current zero the start-up's sink and XCH keep it there. The devices
+* every current zero the start-up's default pull keeps it there. The devices
 * on pv sit here, since 14 fF of wire to VSS on pv made KICKB jump by 0.2 V
 * on a 1 us supply step.
 XMHR hr pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ one vs leg unit, the chain's current
@@ -143,6 +143,5 @@ XMHQ hold hm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ chain copy into hold
 XMHL hl pv vdd vdd sg13_hv_pmos w=1u l=20u ng=1 $ a quarter of XMHR
 XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
 XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ a quarter of a leg unit out of hold
-XCH hold vss cap_cmim w=12u l=12u $ 0.2 pF, holds HOLD on through fast ramps and slows its release; without it ngspice stopped at Q1 as HOLD let go
 
 .ends brokaw_cell

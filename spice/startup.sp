@@ -25,9 +25,12 @@ XMK2 vdd kick kickb vss sg13_hv_nmos w=0.5u l=4u ng=1 $ lifts the cascode gates 
 XMK3 vdd kick kickn vss sg13_hv_nmos w=0.5u l=4u ng=1 $ as XMK2, starts the bias leg
 
 * hold's default pull
-* A small sink from the reference on the hold detector's output in the Brokaw
-* cell, present whenever the supply is, so HOLD stays on until the detector's
-* own current outruns it.
+* hold is the hold detector's output in the Brokaw cell. XCH keeps it at VSS
+* while the supply rises, and a small sink from the reference keeps it there
+* once the reference runs, so HOLD stays on until the detector's own current
+* outruns both. Without XCH hold rose with the supply at 125 C and HOLD let
+* go near 1.3 V.
+XCH hold vss cap_cmim w=12u l=12u $ 0.2 pF; also slows HOLD's edges, without which ngspice stopped at Q1 as HOLD let go
 XMHN hold nr vss vss sg13_hv_nmos w=1u l=160u ng=1 $ about 6 nA at typ, present without the vs leg
 
 .ends startup
