@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense hold
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense hold vdd_hold
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -126,21 +126,23 @@ XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side 
 * supply hold detector
 * hold rises once VDD clears kickb by an LV PMOS VSG, which needs the vs leg
 * at its working level and headroom above it. The chain's current is a copy
-* of the leg's and must outrun half of another copy, so a leg that is still
-* starting releases nothing. hold starts at zero on every power-up, and with
-* every current zero the start-up's default pull keeps it there. The devices
-* on pv sit here, since 14 fF of wire to VSS on pv made KICKB jump by 0.2 V
-* on a 1 us supply step.
-XMHR hr pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ one vs leg unit, the chain's current
+* of the leg's and must outrun a quarter of that copy, so a leg that is
+* still starting releases nothing. Once hold is up the chain's mirror gains
+* fivefold, which is the hysteresis and makes the release snap. hold starts
+* at zero on every power-up, and with every current zero the start-up's
+* default pull keeps it there. The detector draws from its own pin,
+* vdd_hold, so a bench can meter it. The devices on pv sit here, since 14 fF
+* of wire to VSS on pv made KICKB jump by 0.2 V on a 1 us supply step.
+XMHR hr pv vdd_hold vdd sg13_hv_pmos w=2u l=10u ng=1 $ one vs leg unit, the chain's current
 XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb
 XMHC hn vbg hs vdd sg13_hv_pmos w=1u l=1u ng=1 $ cascode, keeps the LV device's VSD near 1 V
 XMHD hn hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ chain current into a mirror
 XMHO hm hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ as XMHD
 XMHO2 hw hn vss vss sg13_hv_nmos w=4u l=4u ng=1 $ four more once released, for hysteresis
 XMHT hm hold hw vss sg13_hv_nmos w=1u l=1u ng=1 $ switch, on while hold is high
-XMHP hm hm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
-XMHQ hold hm vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ chain copy into hold
-XMHL hl pv vdd vdd sg13_hv_pmos w=1u l=20u ng=1 $ a quarter of XMHR
+XMHP hm hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
+XMHQ hold hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ chain copy into hold
+XMHL hl pv vdd_hold vdd sg13_hv_pmos w=1u l=20u ng=1 $ a quarter of XMHR
 XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
 XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ a quarter of a leg unit out of hold
 
