@@ -1,10 +1,12 @@
 """VREF over temperature and supply after trim at 27 C, for one corner or sample.
 
-Two ngspice runs on the same netlist, so one mismatch sample: the R2 trim
-sweep at 27 C, then one power-up transient per temperature with the trimmed
-code, stepping the supply 3.3, 3.0 and 3.6 V. The second run's 27 C value at
-the corner's supply must repeat the sweep's, which shows that both runs saw
-the same sample.
+All runs use the same netlist, so one mismatch sample: the R2 trim sweep at
+27 C, a power-up at 27 C with the trimmed code that steps the supply 3.3, 3.0
+and 3.6 V, and at each level DC sweeps from 27 C up to 125 C and down to
+-40 C that start from the state at the end of that level's hold. Every point
+of a sweep must be the good state and its first point must repeat the
+power-up's, and the 27 C value at the corner's supply must repeat the trim
+sweep's, which shows that the runs saw the same sample.
 
 The run fails if the trimmed 27 C VREF is more than 5 mV from 1.200 V: a
 sample that the R2 range cannot reach must not pass on its spread alone.
@@ -14,7 +16,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.bench import VREF_TARGET, environment, search_r2, temperatures  # noqa: E402
+from fulcra.bench import (GOOD_VREF, VREF_TARGET, environment, power_up, search_r2,  # noqa: E402
+                          temperature_sweeps)
 from fulcra.ngspice import NgspiceError  # noqa: E402
 from fulcra.tc import box_tc_ppm, spread_mv  # noqa: E402
 
@@ -30,7 +33,19 @@ def main() -> int:
     try:
         env = environment()
         code, swept = search_r2(env)
-        vref = temperatures(env, code, TEMPS, HOLDS, SUPPLY)
+        tags = [f"v{n}" for n in range(len(HOLDS))]
+        powered, starts = power_up(env, "power_up", f"r2code={code} r4code=8 range=0 edge=1", SUPPLY,
+                                   [(tag, end) for tag, (end, _) in zip(tags, HOLDS)])
+
+        vref, faults = {}, []
+        for tag, (_, level) in zip(tags, HOLDS):
+            found, bad = temperature_sweeps(env, f"dc_{level:g}", level, f"r2code={code} r4code=8 range=0 edge=0",
+                                            powered[tag], starts[tag], GOOD_VREF)
+            faults += bad
+            vref.update({(t, level): found[t][0] for t in TEMPS})
+        if faults:
+            raise NgspiceError(f"{len(faults)} sweep points off the good state, first {faults[0]}")
+
         corner_vdd = min((v for _, v in HOLDS), key=lambda v: abs(v - env["vdd"]))
         if abs(corner_vdd - env["vdd"]) > 1e-6:
             raise NgspiceError(f"corner supply {env['vdd']} V is not one of the stepped levels")

@@ -1,15 +1,18 @@
 """Decks for the command benches, run on the netlist that the sign-off hands over.
 
-Every figure comes from a transient that powers FULCRA up from zero: a plain
-Newton solve lands on the unstable states between off and on that every
+The powered state comes from a transient that powers FULCRA up from zero: a
+plain Newton solve lands on the unstable states between off and on that every
 bandgap has. A trim search steps the pins through all codes of one trim in
 the same transient (the fixture's sweep), one code each slot, and reads the
-average of the last 2 us of each slot.
+average of the last 2 us of each slot. Figures over temperature come from DC
+sweeps that start from the state at the end of a power-up at 27 C.
 """
 import os
 from pathlib import Path
 
-from .ngspice import NgspiceError, figures, run
+from . import dc_sweep
+from .dc_sweep import KICK_RELEASED_V
+from .ngspice import NgspiceError, figures, run, wrdata
 from .trim import nearest_code
 
 SLOT = 20e-6          # one code, settles in under 10 us at typ
@@ -20,8 +23,6 @@ SETTLED_V = 0.2e-3    # VREF change between the two windows
 SETTLED_REL = 2e-3    # IOUT relative change between the two windows
 GOOD_VREF = (0.9, 1.5)
 VREF_TARGET = 1.200
-KICK_RELEASED_V = 0.01   # the kick rests near 0 V in the good state; a half-on
-                         # start-up at 0.18 V marks the low state found at -40 C
 KICK_NODE = "xfix.xbench.xcore.xstartup.kick"
 IOUT_METER = "v.xfix.xbench.vmeter"
 
@@ -41,7 +42,7 @@ def environment() -> dict:
     }
 
 
-def deck(env: dict, title: str, supply: str, fixture: str, control: list) -> str:
+def deck(env: dict, title: str, supply: str, fixture: str, control: list, extra=()) -> str:
     """A deck with the sign-off's header and netlist, FULCRA in its fixture."""
     root = env["root"]
     lines = [
@@ -52,6 +53,7 @@ def deck(env: dict, title: str, supply: str, fixture: str, control: list) -> str
         f".include {root / 'bench' / 'fixture.sp'}",
         f"Vsupply sup 0 {supply}",
         f"Xfix sup vref iout fixture {fixture}",
+        *extra,
         ".control",
         *control,
         ".endc",
@@ -139,6 +141,98 @@ def temperatures(env: dict, code: int, temps: list, holds: list, supply: str, na
     log = run(text, env["folder"] / name, name=name)
     found = results(log, list(tags))
     return {tags[tag]: found[tag][0] for tag in tags}
+
+
+def state_lines(tag: str, end: float) -> list:
+    """Control lines that write every vector over the window ending at end to state_{tag}.txt."""
+    return [
+        f"let cut-tstart = {end - WINDOW:.9g}",
+        f"let cut-tstop = {end:.9g}",
+        "cutout",
+        f"wrdata state_{tag}.txt all",
+        "setplot $power_up",
+    ]
+
+
+CORE = "xfix.xbench.xcore."
+HOLD_S = 0.1
+
+
+def hold_lines(path) -> list:
+    """Lines that hold VREF and every net of the core at the last row of a state
+    file, at the sweep points beyond 27.5 C on the side that V(hold) gives.
+
+    Names with a # are the devices' own nodes, which the deck cannot reach.
+    """
+    lines = ["Vhold hold 0 0"]
+    for name, values in wrdata(path).items():
+        if name == "vref" or (name.startswith(CORE) and "#" not in name):
+            lines.append(f"Bhold{len(lines)} {name} 0 I = {HOLD_S:g}*(v({name}) - {values[-1]:.9g})"
+                         f"*((temper - 27.5)*v(hold) > 0)")
+    if len(lines) < 3:
+        raise NgspiceError(f"{path}: no net of the core")
+    return lines
+
+
+def power_up(env: dict, name: str, fixture: str, supply: str, ends: list, max_step: str = "0.5u") -> tuple:
+    """VREF and IOUT at the end of each supply level of a power-up at 27 C, and
+    lines that hold the state there, both by tag; ends are (tag, end time)."""
+    tags = [tag for tag, _ in ends]
+    control = [
+        "option temp=27 rshunt=1e12 abstol=1e-13",
+        f"tran 0.5u {ends[-1][1]:.9g} 0 {max_step} uic",
+        "set power_up = $curplot",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for tag, end in ends:
+        control += sample(tag, end)
+    for tag, end in ends:
+        control += state_lines(tag, end)
+    folder = env["folder"] / name
+    log = run(deck(env, f"FULCRA {name} at 27 C", supply, fixture, control), folder, name=name)
+    return results(log, tags), {tag: hold_lines(folder / f"state_{tag}.txt") for tag in tags}
+
+
+# sweep, start, stop, and the side of 27.5 C on which the state is held
+SWEEPS = (("hot", 27, 125, -1), ("cold", 27, -40, 1))
+
+
+def temperature_sweeps(env: dict, name: str, level: float, fixture: str, powered: tuple,
+                       hold: list, window: tuple) -> tuple:
+    """VREF and IOUT by temperature at one supply level, and a line for each
+    point off the good state. Each sweep starts one step before 27 C with the
+    state held by the lines in hold, which let go at 27 C, and its 27 C point
+    must repeat the power-up's (VREF, IOUT)."""
+    columns = ["v(vref)", f"v({KICK_NODE})", f"i({IOUT_METER})"]
+
+    # Newton from node sets alone failed at 20 of 79 sweep starts, and a start
+    # by ngspice's transient operating point left the sweep 0.13 to 3.5 mV off
+    # the state. With the state held by conductances all 318 starts of both
+    # benches at the three corners and on every sample went through by gmin
+    # stepping, so the first Newton pass is skipped and the transient
+    # operating point is off: a start that gmin and source stepping cannot make
+    # stops the run.
+    control = [
+        "option rshunt=1e12 abstol=1e-13 noopiter",
+        "optran 0 1 1 0 0 0",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(columns)}",
+    ]
+    for tag, first, last, side in SWEEPS:
+        control += [f"alter vhold dc={side}", *dc_sweep.control(tag, first, last, columns)]
+    folder = env["folder"] / name
+    log = run(deck(env, f"FULCRA {name} over temperature", f"{level:g}", fixture, control, hold),
+              folder, name=name)
+
+    values, faults = {}, [f"{name}: {line}" for line in dc_sweep.restart_faults(log, len(SWEEPS))]
+    for tag, first, last, _ in SWEEPS:
+        found, bad = dc_sweep.read(folder / f"{tag}.txt", first, last, columns, window)
+        bad += dc_sweep.start_faults(found, first, powered)
+        values.update(found)
+        faults += [f"{name} {tag}: {line}" for line in bad]
+    return values, faults
 
 
 def search_r2(env: dict) -> tuple:

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from fulcra.bench import results, sample, slot_ends
+from fulcra.bench import hold_lines, results, sample, slot_ends, state_lines
 from fulcra.ngspice import NgspiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -40,3 +40,35 @@ def test_results_good():
 def test_results_rejects(name, says):
     with pytest.raises(NgspiceError, match=says):
         results(log(name), TAGS)
+
+
+def test_state_lines():
+    assert state_lines("v1", 140e-6) == [
+        "let cut-tstart = 0.000138",
+        "let cut-tstop = 0.00014",
+        "cutout",
+        "wrdata state_v1.txt all",
+        "setplot $power_up",
+    ]
+
+
+def test_hold_lines_from_the_last_row():
+    assert hold_lines(CASES / "state_small.txt") == [
+        "Vhold hold 0 0",
+        "Bhold1 vref 0 I = 0.1*(v(vref) - 1.2014434)*((temper - 27.5)*v(hold) > 0)",
+        "Bhold2 xfix.xbench.xcore.vbg 0 I = 0.1*(v(xfix.xbench.xcore.vbg) - 1.0445331)*((temper - 27.5)*v(hold) > 0)",
+        "Bhold3 xfix.xbench.xcore.xcell.y 0 I = 0.1*(v(xfix.xbench.xcore.xcell.y) - 2.8289012)"
+        "*((temper - 27.5)*v(hold) > 0)",
+        "Bhold4 xfix.xbench.xcore.xcell.x48.s1 0 I = 0.1*(v(xfix.xbench.xcore.xcell.x48.s1) - 5.4268e-10)"
+        "*((temper - 27.5)*v(hold) > 0)",
+    ]
+
+
+@pytest.mark.parametrize("name, says", [
+    ("state_no_core.txt", "no net of the core"),
+    ("dc_up_garbled.txt", "malformed"),
+    ("state_missing.txt", "cannot read"),
+])
+def test_hold_lines_rejects(name, says):
+    with pytest.raises(NgspiceError, match=says):
+        hold_lines(CASES / name)
