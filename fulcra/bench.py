@@ -206,13 +206,13 @@ def temperature_sweeps(env: dict, name: str, level: float, fixture: str, powered
     must repeat the power-up's (VREF, IOUT)."""
     columns = ["v(vref)", f"v({KICK_NODE})", f"i({IOUT_METER})"]
 
-    # Newton from node sets alone failed at 20 of 79 sweep starts, and a start
-    # by ngspice's transient operating point left the sweep 0.13 to 3.5 mV off
-    # the state. With the state held by conductances all 318 starts of both
-    # benches at the three corners and on every sample went through by gmin
-    # stepping, so the first Newton pass is skipped and the transient
-    # operating point is off: a start that gmin and source stepping cannot make
-    # stops the run.
+    # Started from node sets alone, gmin stepping failed in 20 of 79 sweep
+    # decks, and a start by ngspice's transient operating point left the sweep
+    # 0.13 to 3.5 mV off the state. With the state held by conductances all
+    # 318 starts of both benches at the three corners and on every sample went
+    # through by gmin stepping, so the first Newton pass is skipped and the
+    # transient operating point is off: a start that gmin and source stepping
+    # cannot make stops the run.
     control = [
         "option rshunt=1e12 abstol=1e-13 noopiter",
         "optran 0 1 1 0 0 0",

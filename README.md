@@ -110,8 +110,8 @@ Every bench powers FULCRA through 10 ohm, drives the pins from `vdd_logic` throu
 |---|---|
 | `function` | power-up at mid-codes, VREF, IOUT and the headroom margins |
 | `trim` | R2 sweep, then R4 and RNG sweep, at 27 C, in one transient each; the codes, the trimmed figures and each range's reach |
-| `tc` | trim, then a power-up at 13 temperatures with the supply stepped 3.3, 3.0 and 3.6 V; fails if the trimmed VREF is more than 5 mV off |
-| `ratio` | IOUT in both ranges at 12 temperatures |
+| `tc` | trim, then a power-up at 27 C with the supply stepped 3.3, 3.0 and 3.6 V and, at each level, DC sweeps from the held state up to 125 C and down to -40 C; fails if the trimmed VREF is more than 5 mV off or any point leaves the good state |
+| `ratio` | IOUT in both ranges at 12 temperatures, from a power-up at 27 C and DC sweeps from the held state in each range |
 | `psrr`, `loop`, `vtoi_loop` | AC around the good state, Newton started from node sets; the loops are broken with Tian's probe at their pair in `fulcra_core`, the margin is taken at every 0 dB crossing, and the loop bench prints the signed DC return ratio |
 | `startup` | `uic` power-up with a 10 us ramp, settling against the run's own settled end state, and VREF's peak |
 | `startup_hold` | power-up from a 2 ms ramp, and from all-zero nodes with the supply at full |

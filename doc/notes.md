@@ -51,7 +51,7 @@ Step 3 is kept. With the IOUT sink raised later the sign-off run reads 50.0 degr
 
 **Power-up failures with mismatch.** Five of 30 mismatch samples stopped near 2.5 us into the supply ramp with "timestep too small" at Q1. A charge tolerance of 1e-16 (default 1e-14) passed all 60 power-ups of the same 30 samples at 27 C and -40 C and is now in the sign-off options.
 
-**Temperature in a control loop.** `option temp=` followed by `reset` is ignored, because the reset restores the header's `.temp`. The TC bench sets the temperature and runs its transient without a reset.
+**Temperature in a control loop.** `option temp=` followed by `reset` is ignored, because the reset restores the header's `.temp`. The model bench sets the temperature and runs its transients without a reset.
 
 **Start-up reference.** The start-up bench needs VREF of the good state at the same corner as its reference. The transient operating point (`optran`) gave 1.017 V at typ and -40 C, with the start-up half on (its kick at 0.18 V), a plain `op` failed at four of six corner and temperature pairs, and node sets broke the `uic` transient because ngspice applies them there too. The reference is now a second power-up in which the bench pushes 2 uA into VBG and KICKB for 20 us, so it reaches the good state whether or not the start-up circuit works. The sweeps of the trim and TC benches also reject a sample whose kick is above 10 mV, which the half-on state is.
 
@@ -105,7 +105,7 @@ Figures here are from `signoff sim` at one corner, schematic unless an entry say
 
 **Extracted NPNs self-heat.** Magic writes npn13G2 instances without `selft=0`, so the extracted cell carried the kit's thermal nodes while the schematic did not. With them Newton stopped on a NaN in the HBT's temperature limit at typ. `make layout` now writes the extracted netlist with `selft=0` added to every NPN (`fulcra.extracted`, with tests), and `fulcra.toml` points the cell's `extracted` key at it. The second revision's sign-off ran its extracted cell with self-heating on.
 
-**Newton on the extracted cells, and the node sets that stay.** Even with the bias leg off Y and the NPNs as in the schematic, ngspice's operating point from its own start (Newton, gmin and source stepping, transient fallback) failed at some corners and not at their neighbours, and which ones moved with any change: the redrawn resistor array, a 1 Tohm shunt, a gmin of 1e-13, even the order in which the OSDI models are loaded. In a whole sign-off run with gmin at 1e-13 the V-to-I loop at ss_cold and PSRR ran into the transient fallback, and at the crossings the loop at ss, 3.6 V, -40 C and the V-to-I loop there failed. The AC benches therefore keep node sets (`bench/good_state.sp`), taken from the operating point at the three corners and VDD-relative where the node follows VDD. They only start Newton near the state: with them every AC bench solved at the three corners, the six crossings and under the leg fault, in seconds. The solution is unique (the operating-point map finds one state with the kick released everywhere), so the node sets choose no state. Operating points over temperature failed at 12 of 39 points at typ in the same way, so the TC and ratio benches keep their power-ups (see CPU time).
+**Newton on the extracted cells, and the node sets that stay.** Even with the bias leg off Y and the NPNs as in the schematic, ngspice's operating point from its own start (Newton, gmin and source stepping, transient fallback) failed at some corners and not at their neighbours, and which ones moved with any change: the redrawn resistor array, a 1 Tohm shunt, a gmin of 1e-13, even the order in which the OSDI models are loaded. In a whole sign-off run with gmin at 1e-13 the V-to-I loop at ss_cold and PSRR ran into the transient fallback, and at the crossings the loop at ss, 3.6 V, -40 C and the V-to-I loop there failed. The AC benches therefore keep node sets (`bench/good_state.sp`), taken from the operating point at the three corners and VDD-relative where the node follows VDD. They only start Newton near the state: with them every AC bench solved at the three corners, the six crossings and under the leg fault, in seconds. The solution is unique (the operating-point map finds one state with the kick released everywhere), so the node sets choose no state. Operating points over temperature failed at 12 of 39 points at typ in the same way, so the TC and ratio benches sweep the temperature from a held power-up state (see DC temperature sweeps).
 
 **Power-ups with mismatch.** In the first sign-off run of this revision 10 of 30 TC samples at typ stopped at "timestep too small" at Q1 about 20 us into the 50 us ramp, and a 30-sample run by hand lost 17. A current tolerance of 0.1 pA (default 1 pA) or a 0.2 us step limit each let all 21 failed power-ups of that run finish. The trim sweep, the TC and ratio benches and the model bench's power-ups now use the tighter tolerance. The operating-point map at -40 C and 3.6 V stopped the same way with a 1 us step and finishes with 0.5 us.
 
@@ -123,7 +123,9 @@ Figures here are from `signoff sim` at one corner, schematic unless an entry say
 
 With attempt 1's detector replaced by an ideal release at a fixed supply level (a scratch copy only), a release at 2.0 to 2.4 V held the peak to 1.18 to 1.31 V at 125 C, but at -40 C the peak stayed at 1.46 to 1.62 V for any level from 2.0 to 2.8 V. In the cold the peak is not set by Y starting low. As the core takes hold, kickb and with it c1 and c2 rise by about 0.7 V within a microsecond, and c2 lifts VREF through the 2 pF compensation capacitor, while the loop can pull VREF back only at the Q1 and Q2 current difference over that capacitor, about 0.2 V/us. The row startup_peak stays in `signoff/pending`.
 
-**CPU time.** The sign-off's time is mostly power-up transients, one per temperature in the TC bench (31 runs at typ and one at each other corner) and the ratio bench (10 samples at each corner). Operating points over temperature would cost a fraction, but Newton failed at 12 of 39 temperature and supply points at typ, at no pattern, whatever the options, so the benches keep their power-ups. Cheaper power-ups were tried on the TC bench's 13 transients at typ (23 CPU-seconds): a 30 us ramp and shorter holds saved 15% but 3 of 30 mismatch samples then stopped at Q1; a looser charge or relative tolerance saved a third but 4 and 5 of the 13 power-ups aborted; KLU saved 11%; restarting each temperature from the 27 C state with `.ic` saved nothing; shorter supply holds (130 us instead of 180 us) gave the same 30 samples but saved only 8% on a sample's 13 extracted power-ups (49 against 54 CPU-seconds), and were not kept. The operating-point map's sweep was halved to 1.5 ms (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
+**DC temperature sweeps.** The TC and ratio benches power FULCRA up once at 27 C and then sweep the temperature with ngspice's `dc temp` in 1 C steps, from 27 C up to 125 C and from 27 C down to -40 C, at each supply level of the TC bench and in each range of the ratio bench, so that each point starts from the one before it. ngspice solves the first point of each sweep afresh, and three attempts at that start failed. With node sets on VREF and every net of the core, taken at the end of the power-up, Newton never converged, and the dynamic gmin stepping after it failed at ff_hot and 3.6 V and, in the ratio bench, with RNG high on both samples tried at typ ("Warning: source stepping failed", then "Error: The operating point could not be simulated successfully."). Gmin steps of at most 3x instead of 10x moved the failures to typ at 3.0 V, ff_hot at 3.3 V and 18 of the 30 samples, 20 of the TC bench's 79 sweep decks in all. With ngspice's transient operating point left on as the last fallback, the sweeps at ff_hot and 3.6 V ran, but the cold one started 45 mV low and the hot one stayed 0.13 to 0.14 mV above the power-ups from its first step on. The fix kept holds the state instead. Each sweep begins one step before 27 C, where 0.1 S conductances tie VREF and every net of the core to the power-up's values, and they let go at 27 C; then all 318 starts of both benches at the three corners and on every sample went through. A sweep fails its bench if any point has the kick above 10 mV or VREF outside its window, if VREF's step changes by more than 20 uV from one degree to the next (under 1 uV along the good state), if any point needs a fresh operating point, or if its 27 C point does not repeat the power-up within 0.3 mV. Against the power-ups, at typ, ss_cold and ff_hot and on the 30 samples at typ, tc_ppm agrees within 0.05 ppm/C and spread_mv within 0.01 mV, and the ratio error on its 30 samples within 0.0001%.
+
+**CPU time.** The sign-off's time was mostly power-up transients, one per temperature in the TC bench (30 samples at typ and the three corners) and the ratio bench (10 samples at each corner). Cheaper power-ups saved 15% at most or stopped some samples at Q1, and restarting each temperature from the 27 C state with `.ic` saved nothing. With the DC temperature sweeps above (commit 1394c52), `signoff sim signoff/fulcra.toml tc` and `... ratio` on 2 cores took 1187 CPU-seconds for the TC bench's 33 runs against 2410 before (36 against 73 a run) and 379 for the ratio bench's 30 samples against 1761 before (12.6 against 59 a sample). The trim sweep, kept as it was, is now about 20 of a TC run's 36 seconds. The operating-point map's sweep was halved to 1.5 ms earlier (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
 
 **Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
