@@ -125,7 +125,7 @@ With attempt 1's detector replaced by an ideal release at a fixed supply level (
 
 **DC temperature sweeps.** The TC and ratio benches power FULCRA up once at 27 C and then sweep the temperature with ngspice's `dc temp` in 1 C steps, from 27 C up to 125 C and from 27 C down to -40 C, at each supply level of the TC bench and in each range of the ratio bench, so that each point starts from the one before it. ngspice solves the first point of each sweep afresh, and three attempts at that start failed. With node sets on VREF and every net of the core, taken at the end of the power-up, Newton never converged, and the dynamic gmin stepping after it failed at ff_hot and 3.6 V and, in the ratio bench, with RNG high on both samples tried at typ ("Warning: source stepping failed", then "Error: The operating point could not be simulated successfully."). Gmin steps of at most 3x instead of 10x moved the failures to typ at 3.0 V, ff_hot at 3.3 V and 18 of the 30 samples, 20 of the TC bench's 79 sweep decks in all. With ngspice's transient operating point left on as the last fallback, the sweeps at ff_hot and 3.6 V ran, but the cold one started 45 mV low and the hot one stayed 0.13 to 0.14 mV above the power-ups from its first step on. The fix kept holds the state instead. Each sweep begins one step before 27 C, where 0.1 S conductances tie VREF and every net of the core to the power-up's values, and they let go at 27 C; then all 318 starts of both benches at the three corners and on every sample went through. A sweep fails its bench if any point has the kick above 10 mV or VREF outside its window, if VREF's step changes by more than 20 uV from one degree to the next (under 1 uV along the good state), if any point needs a fresh operating point, or if its 27 C point does not repeat the power-up within 0.3 mV. Against the power-ups, at typ, ss_cold and ff_hot and on the 30 samples at typ, tc_ppm agrees within 0.05 ppm/C and spread_mv within 0.01 mV, and the ratio error on its 30 samples within 0.0001%.
 
-**CPU time.** The sign-off's time was mostly power-up transients, one per temperature in the TC bench (30 samples at typ and the three corners) and the ratio bench (10 samples at each corner). Cheaper power-ups saved 15% at most or stopped some samples at Q1, and restarting each temperature from the 27 C state with `.ic` saved nothing. With the DC temperature sweeps above (commit 1394c52), `signoff sim signoff/fulcra.toml tc` and `... ratio` on 2 cores took 1187 CPU-seconds for the TC bench's 33 runs against 2410 before (36 against 73 a run) and 379 for the ratio bench's 30 samples against 1761 before (12.6 against 59 a sample). The trim sweep, kept as it was, is now about 20 of a TC run's 36 seconds. The operating-point map's sweep was halved to 1.5 ms earlier (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
+**CPU time.** The sign-off's time was mostly power-up transients, one per temperature in the TC bench (30 samples at typ and the three corners) and the ratio bench (10 samples at each corner). Cheaper power-ups saved 15% at most or stopped some samples at Q1, and restarting each temperature from the 27 C state with `.ic` saved nothing. With the DC temperature sweeps above (commit 1394c52), `signoff sim signoff/fulcra.toml tc` and `... ratio` on 2 cores took 1187 CPU-seconds for the TC bench's 33 runs against 2410 before (36 against 73 a run) and 379 for the ratio bench's 30 samples against 1761 before (12.6 against 59 a sample). The trim sweep, kept as it was, is now about 20 of a TC run's 36 seconds. `make layout`, pytest and `signoff run` on the three configurations with `-j 2`, in a work tree at commit c957fe9 rather than a clean clone, took 3817 CPU-seconds (64 CPU-minutes) with the same verdicts, against 109 CPU-minutes for the clean-clone `.ci/run` at 1b393ab. The operating-point map's sweep was halved to 1.5 ms earlier (with a 0.5 us step, which it needs at -40 C and 3.6 V), and the AC benches no longer fall back to ngspice's transient operating point. The whole `.ci/run` is recorded in the README.
 
 **Start-up asleep.** The start-up reference is now one 200 um PMOS (the second revision's attempt 2), with the release sink at 6.7 um. It draws 0.23 uA asleep at typ (budget 0.3 uA), and the AC benches solve without node sets, which is what had failed that attempt before. There is no supply-level detector, so nothing else draws current asleep.
 
