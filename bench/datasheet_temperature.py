@@ -21,7 +21,7 @@ def temperatures(env, r2_code: int, r4_code: int, rng: int) -> dict:
     """VREF and IOUT by temperature at the trimmed codes, one power-up each."""
     control, tags = [], {}
     for i, temp in enumerate(TEMPS):
-        control += [f"option temp={temp} rshunt=1e12 abstol=1e-13", f"tran 0.5u {HOLD:.9g} uic"]
+        control += [f"option temp={temp} rshunt=1e12 abstol=1e-13 trtol=1", f"tran 0.5u {HOLD:.9g} uic"]
         tags[f"t{i}"] = temp
         control += sample(f"t{i}", HOLD)
     name = f"range{rng}"

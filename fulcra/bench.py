@@ -110,14 +110,17 @@ def simulate(env: dict, name: str, text: str, tags: list) -> dict:
 # bench: some mismatch samples stop at "timestep too small" at Q1 near 9 us
 # of a 10 us ramp. A 1 Tohm shunt on every node helps the same way, and so
 # does a current tolerance of 0.1 pA: with the default 1 pA, 10 of 30
-# samples at typ stopped at Q1 near 20 us into the ramp.
+# samples at typ stopped at Q1 near 20 us into the ramp. Since the hold came
+# in, the step where HOLD lets go stopped 6 of 33 runs at Q1 the same way; a
+# truncation-error tolerance of 1 (default 7) let every one finish.
 POWER_UP = "PWL(0 0 50u {vdd})"
+POWER_UP_OPTIONS = "rshunt=1e12 abstol=1e-13 trtol=1"
 
 
 def sweep(env: dict, name: str, fixture: str, states: int = 32, max_step: str = "0.5u") -> dict:
     """VREF and IOUT of each state of one trim sweep at 27 C, by state number."""
     ends = slot_ends(states)
-    control = ["option temp=27 rshunt=1e12 abstol=1e-13", f"tran 0.5u {ends[-1]:.9g} 0 {max_step} uic"]
+    control = [f"option temp=27 {POWER_UP_OPTIONS}", f"tran 0.5u {ends[-1]:.9g} 0 {max_step} uic"]
     tags = [f"s{n}" for n in range(states)]
     for tag, end in zip(tags, ends):
         control += sample(tag, end)
@@ -131,7 +134,7 @@ def temperatures(env: dict, code: int, temps: list, holds: list, supply: str, na
     temperature, the supply stepped through holds of (end time, level)."""
     control, tags = [], {}
     for i, temp in enumerate(temps):
-        control += [f"option temp={temp} rshunt=1e12 abstol=1e-13", f"tran 0.5u {holds[-1][0]:.9g} uic"]
+        control += [f"option temp={temp} {POWER_UP_OPTIONS}", f"tran 0.5u {holds[-1][0]:.9g} uic"]
         for j, (end, vdd) in enumerate(holds):
             tag = f"t{i}_v{j}"
             tags[tag] = (temp, vdd)
@@ -179,7 +182,7 @@ def power_up(env: dict, name: str, fixture: str, supply: str, ends: list, max_st
     lines that hold the state there, both by tag; ends are (tag, end time)."""
     tags = [tag for tag, _ in ends]
     control = [
-        "option temp=27 rshunt=1e12 abstol=1e-13",
+        f"option temp=27 {POWER_UP_OPTIONS}",
         f"tran 0.5u {ends[-1][1]:.9g} 0 {max_step} uic",
         "set power_up = $curplot",
         "set wr_singlescale",
