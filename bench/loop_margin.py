@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from fulcra.loop import LoopError, margins, value_at  # noqa: E402
-from fulcra.ngspice import NgspiceError, figures, wrdata  # noqa: E402
+from fulcra.ngspice import NgspiceError, figures, transient_fallback, wrdata  # noqa: E402
 
 
 def main() -> int:
@@ -21,6 +21,8 @@ def main() -> int:
         log = (folder / "run.log").read_text()
         if figures(log, required=["const.good_state"])["const.good_state"] != 1:
             raise LoopError("operating point is not the good state")
+        if transient_fallback(log):
+            raise LoopError("operating point came from ngspice's transient fallback, not Newton")
         record = wrdata(folder / "loop.txt")
         gain = record["loop_re"] + 1j * record["loop_im"]
         found = margins(record["frequency"], gain)

@@ -15,12 +15,13 @@ Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
-* gmin 1e-11 and a 1 Tohm shunt on every node let Newton reach the state at
-* the hot corners.
-* With the default ngspice fell back to its transient operating point, whose
-* end state gave PSRR 41 to 53 dB at ff_hot where a transient ripple run
-* gives 65 dB.
-option gmin=1e-11 rshunt=1e12
+* gmin 1e-11 and the default relative tolerance for the operating point let
+* Newton reach the state at every corner; settings found by trial, since
+* which ones converge moves with the netlist.
+* Without them ngspice fell back to its transient operating point, whose end
+* state gave PSRR 41 to 53 dB at ff_hot where a transient ripple run gives
+* 65 dB, so the post script fails a run that needed the fallback.
+option gmin=1e-11 reltol=1e-3
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)

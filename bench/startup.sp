@@ -9,9 +9,9 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
-* Without the 1 Tohm shunt and the 0.1 pA current tolerance the ramp stopped
-* at Q1 with "timestep too small" at typ, 125 C and ss_cold, -40 C once the
-* hold came in.
+* The 1 Tohm shunt, the 0.1 pA current tolerance and the 50 ns step limit
+* keep ngspice from stopping at Q1 with "timestep too small" as the core
+* takes hold, which the supply hold tried in this revision met at typ, 125 C.
 option rshunt=1e12 abstol=1e-13
 tran 0.1u 300u 0 0.05u uic
 wrdata startup_vref.txt v(vref)

@@ -3,18 +3,15 @@
 .include bench/fixture.sp
 
 * The supply rises over 2 ms, then the run restarts from all-zero nodes with
-* the supply already at full, as a supply that was held while the core was
-* off.
+* the supply already at full, as a supply that was held while the core was off.
 .param slow=1
 Vsupply sup 0 PWL(0 0 {2m*slow+1n} {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
 .control
 * The slow ramp stops with "timestep too small" at Q1 near 1.5 V of supply
-* without a 1 Tohm shunt on every node and a 0.2 us step limit; the held
-* start stopped the same way at ff_hot, 125 C with the default current
-* tolerance.
-option rshunt=1e12 abstol=1e-13
+* without a 1 Tohm shunt on every node and a 0.2 us step limit.
+option rshunt=1e12
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
 tran 1u 2.5m 0 0.2u uic
 meas tran slow_vref_v avg v(vref) from=2.45m to=2.5m
@@ -25,6 +22,5 @@ reset
 tran 0.1u 300u uic
 meas tran held_vref_v avg v(vref) from=280u to=300u
 meas tran held_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=280u to=300u
-
 .endc
 .end

@@ -119,3 +119,9 @@ def wrdata(path) -> dict:
     if not names or data.shape[0] == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise NgspiceError(f"malformed wrdata file {path}")
     return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def transient_fallback(text: str) -> bool:
+    """True if ngspice reached an operating point only by its transient
+    fallback, whose end state has given AC figures far off a Newton solve."""
+    return bool(re.search(r"^\s*Note: Transient op started", text, re.M))

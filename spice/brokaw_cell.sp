@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense hold vdd_hold
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -104,46 +104,17 @@ XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at f
 * the compensation round. The leg needs no current from Q1, so kickb is at
 * its working level before the core runs. The start-up kicks kickb, which
 * pushes current through MN5 into QVA and starts the leg.
-XMVA pv pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ 20 um2, the leg settles in microseconds at -40 C and its 4:1 holds at 3.0 V, 125 C
-XMVB1 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ four units, QVA at 4x QVB's current
-XMVB2 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
-XMVB3 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
-XMVB4 kickb pv vdd vdd sg13_hv_pmos w=2u l=10u ng=1 $ as XMVB1
+XMVA pv pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ 10 um2 of gate, so the leg settles in microseconds at -40 C
+XMVB1 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ four units, QVA at 4x QVB's current
+XMVB2 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
+XMVB3 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
+XMVB4 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMN5 kickb kickb vs vss sg13_hv_nmos w=1.6u l=1u ng=1 $ XMN1's current density, so c1 and c2 sit near vs
 XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 V, off the Early slope
 XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
 XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE resistor
 XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
-XRG vs nv vss rhigh w=0.5u l=620u b=0 $ 1.7 Mohm, PTAT drop near 0.65 V, VCB 0.27 to 0.46 V
+XRG vs nv vss rhigh w=0.5u l=660u b=0 $ 1.8 Mohm, PTAT drop near 0.7 V
 XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
-
-* power-up hold
-* HOLD keeps Y at VDD, so MP10 stays off until the detector below sees
-* enough supply for the core to take over. Released, its gate sits at VDD
-* and follows it.
-XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side mirror's 1 uA; at 1/1 the take-over stopped ngspice at Q1
-
-* supply hold detector
-* hold rises once VDD clears kickb by an LV PMOS VSG, which needs the vs leg
-* at its working level and headroom above it. The chain's current is a copy
-* of the leg's and must outrun a quarter of that copy, so a leg that is
-* still starting releases nothing. Once hold is up the chain's mirror gains
-* fivefold, which is the hysteresis and makes the release snap. hold starts
-* at zero on every power-up, and with every current zero the start-up's
-* default pull keeps it there. The detector draws from its own pin,
-* vdd_hold, so a bench can meter it. The devices on pv sit here, since 14 fF
-* of wire to VSS on pv made KICKB jump by 0.2 V on a 1 us supply step.
-XMHR hr pv vdd_hold vdd sg13_hv_pmos w=2u l=10u ng=1 $ one vs leg unit, the chain's current
-XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb
-XMHC hn vbg hs vdd sg13_hv_pmos w=1u l=1u ng=1 $ cascode, keeps the LV device's VSD near 1 V
-XMHD hn hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ chain current into a mirror
-XMHO hm hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ as XMHD
-XMHO2 hw hn vss vss sg13_hv_nmos w=4u l=4u ng=1 $ four more once released, for hysteresis
-XMHT hm hold hw vss sg13_hv_nmos w=1u l=1u ng=1 $ switch, on while hold is high
-XMHP hm hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
-XMHQ hold hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ chain copy into hold
-XMHL hl pv vdd_hold vdd sg13_hv_pmos w=1u l=20u ng=1 $ a quarter of XMHR
-XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
-XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ a quarter of a leg unit out of hold
 
 .ends brokaw_cell

@@ -171,3 +171,10 @@ def test_real_ngspice_missing_include(tmp_path):
     deck = DIVIDER.replace("V1 in", ".include /nonexistent/x.lib\nV1 in")
     with pytest.raises(NgspiceError, match="include"):
         run(deck, tmp_path / "bad")
+
+
+def test_transient_fallback_found_and_not():
+    from fulcra.ngspice import transient_fallback
+    assert transient_fallback("Note: Starting dynamic gmin stepping\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert not transient_fallback("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not transient_fallback("")
