@@ -225,9 +225,9 @@ README.
    * - R24
      - The sign-off used 135 of its 150 CPU-minutes.
      - moderate
-     - Not met: 109 CPU-minutes against the aim of 100. Operating points
-       over temperature fail to converge at scattered points, so the sweeps
-       keep their power-ups; the map's sweep was halved.
+     - The TC and ratio benches power up once at 27 C and sweep the
+       temperature in DC from the held state, failing on any jump; the
+       map's sweep was halved.
      - the README's clean-clone CI time
    * - R25
      - The start-up drew 0.46 uA asleep.
@@ -251,46 +251,49 @@ README.
        65 at ss, 3.0 V, 125 C and PSRR 46 dB at a hot crossing.
      - serious
      - vs from a delta-VBE leg of its own (XQVA, XQVB, a 4:1 PMOS mirror,
-       RV in rppd and rhigh, RG in rhigh). VCB is 0.31 to 0.50 V at the
-       three corners and both temperature ends, and 0.30 to 0.51 V at the
-       six crossings.
+       RV in rppd and rhigh, RG in rhigh). The README gives VCB at the three
+       corners and both temperature ends from the sign-off run; on the
+       schematic it was 0.30 to 0.51 V at the six crossings.
      - own rows npn_vcb_low and npn_vcb_high at every corner, -40 and
        125 C; brokaw_dc_return; the crossing table in the design notes
    * - R29
      - A vs made from a copy of Q1's current turns the compensation round.
      - serious
      - The leg takes no current from Q1 and MN5 carries the leg's own
-       current, so c2 moves 0.13 to 0.16 V per volt of VREF at the 0 dB
-       crossing.
+       current, so c2 moves about 0.14 V per volt of VREF at the 0 dB
+       crossing (the README has the sign-off run's figures).
      - loop bench figure c2_per_vref_unity; brokaw_stability
    * - R30
      - A supply threshold that falls with temperature cannot fit the hold's
        window.
      - serious
-     - Not built. With an ideal release the window is 2.7 to 2.9 V at
-       -40 C and 2.5 to 2.9 V at 125 C; no device-drop detector that stays
-       in it at the three corners has been found yet.
-     - signoff/pending (supply_hold)
+     - Built and taken out. A detector comparing two copies of the vs leg's
+       current, one through an LV PMOS referred to kickb, released at 2.10
+       to 2.85 V with hysteresis and kept the peak at VREF's final value,
+       but with HOLD on Y no AC bench reached a Newton operating point.
+     - signoff/pending (supply_hold); the design notes, attempt 4
    * - R31
      - The kick follower cannot bring KICKB to its working level in the
        cold.
      - moderate
-     - KICKB now comes from the vs leg, which runs without Q1. With an
-       ideal release at 2.7 to 2.8 V and the leg mirror at 0.5/5 um the
-       10 us ramp peaked at 1.18 to 1.31 V at every corner and temperature
-       end; the mirror is 2/10 um for supply rejection, and the hold is not
-       built.
+     - KICKB now comes from the vs leg, which runs without Q1, so the cold
+       peak no longer steps with KICKB. Without the hold the 10 us ramp
+       still peaks at 1.35 to 2.90 V because Y starts low.
      - startup_peak (pending)
    * - R32
      - A resistive detector divider is as large as the rest of the IP.
      - moderate
-     - Not built, with the hold (R30).
+     - The detector built for R30 used device drops and long-channel MOS
+       only; it was taken out with the hold.
      - signoff/pending (supply_hold)
    * - R33
      - A detector whose released state is the default releases at 0 V when
        hot.
      - moderate
-     - Not built, with the hold (R30); its planted fault waits for it.
+     - In the detector built for R30 a capacitor and a sink from the
+       start-up reference held its output at VSS with every current zero;
+       a patch leaving out the capacitor was caught at 125 C. Taken out
+       with the hold.
      - signoff/pending (supply_hold, hold_fault)
    * - R34
      - VREF's noise is not given.

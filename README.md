@@ -7,7 +7,8 @@ FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a sen
    startup       brokaw_cell             v_to_i ── IDRAIN ─► output_mirror ──► IOUT
    (kicks ─► VBG, (Q1, Q2, mirror, MP10   (op-amp, MN,        (1:1 / 1:5,
     KICKB, KICKN,  ─► VREF, bias leg       R4 trim)            RNG level shift)
-    ◄ SENSE)       from Q1 ─► VBP, VCP)
+    ◄ SENSE)       from Q1 ─► VBP, VCP,
+                   vs leg ─► KICKB)
                     │  ▲
                     ▼  │ E1, E2, VBG, VSNS
                brokaw_resistors (R1, trimmed R2 with HV switches, RA/RB)
@@ -15,56 +16,57 @@ FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a sen
 
 The Brokaw loop has no op-amp. Q1 (one npn13G2 unit) and Q2 (eight units) carry equal collector currents through a cascoded PMOS mirror, and Q2's collector node (Y) drives only the PMOS driver MP10, whose drain is VREF. The bases sit on the RA/RB tap (VBG), with VREF = VBG (1 + RA/RB) and a gain of 1.150 taken from the kit's VBE over temperature (`make tables`). The V-to-I converter forces VREF across R4, and the output mirror copies that current 1:1 or 1:5 into IOUT.
 
-The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD and PSRR at 10 kHz is 63 dB or more. The cascode gates (KICKB) sit on MN5 over two diode-connected units, fed with a copy of Q1's current. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current too (XML1), so Y closes no second loop, and the opened Brokaw loop has a positive DC return ratio of 2400 or more at the three sign-off corners (65 at the slow, hot, low-supply crossing). The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
+The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD. The cascode gates (KICKB) sit a VGS above vs, which a delta-VBE leg of its own holds near VBG + 0.35 V at every temperature: QVA carries four times QVB's current through a 4:1 PMOS mirror, RV sets the current and RG adds a PTAT drop to QVA's VBE, with half of RV in rppd so that RG/RV falls with temperature and vs stays flat. Q1 and Q2 therefore keep their collector-base voltage between 0.2 and 0.6 V from -40 to 125 C, off the knee where the third revision ran them when hot. The leg takes no current from Q1, so c2 stays still while VREF moves and KICKB is at its level before the core runs. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current (XML1), so Y closes no second loop. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at commit 1b393ab, whose `make test` ran `signoff run` on every configuration in `signoff/`. It ended SIGNOFF PASS for `brokaw_cell` and `brokaw_resistors` and SIGNOFF OPEN for `fulcra`, whose one failed row, startup_peak, is on the pending list. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only, the NPNs with self-heating off as in the schematic). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks, so the sign-off reports each row as "on the schematic". Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at commit 41680bb, whose `make test` ran `signoff run` on every configuration in `signoff/`. It ended SIGNOFF PASS for `brokaw_cell` and `brokaw_resistors` and SIGNOFF OPEN for `fulcra`, whose open items, the startup_peak row and the leg_gate_on_y fault, are on the pending list. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only, the NPNs with self-heating off as in the schematic). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks, so the sign-off reports each row as "on the schematic". Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VREF at mid-codes | 1.176 to 1.224 V | 1.1852 V | typ | met |
-| function_corners, VREF after trim | at most 5 mV | 2.59 mV | ff_hot, 27 C | met |
-| vref_tc, box TC after trim | at most 60 ppm/C | 11.26 ppm/C | typ | met |
-| vref_spread, with mismatch | at most 18 mV | 4.83 mV | typ sample 18 | met |
-| vref_tc_mismatch (stretch) | at most 60 ppm/C | 25.2 ppm/C | typ sample 18 | met |
-| psrr at 10 kHz | at least 40 dB | 63.0 dB | ss_cold | met |
-| psrr_stretch | at least 55 dB | 63.0 dB | ss_cold | met |
+| function_typical, VREF at mid-codes | 1.176 to 1.224 V | 1.1851 V | typ | met |
+| function_corners, VREF after trim | at most 5 mV | 2.60 mV | ff_hot, 27 C | met |
+| vref_tc, box TC after trim | at most 60 ppm/C | 11.05 ppm/C | typ | met |
+| vref_spread, with mismatch | at most 18 mV | 4.82 mV | typ sample 12 | met |
+| vref_tc_mismatch (stretch) | at most 60 ppm/C | 25.2 ppm/C | typ sample 12 | met |
+| psrr at 10 kHz | at least 40 dB | 53.2 dB | ss_cold | met |
+| psrr_stretch | at least 55 dB | 53.2 dB | ss_cold | missed (stretch, gates nothing) |
 | iout_low after trim | at most 3% | 0.99% | ss_cold, 27 C | met |
 | iout_high after trim | at most 3% | 0.99% | ss_cold, 27 C | met |
-| iout_ratio, with mismatch | at most 2% | 0.49% | ss_cold sample 6 | met |
-| startup, settled to 1% | at most 500 us | 12.1 us | ss_cold, -40 C | met |
-| brokaw_stability | at least 45 deg | 71.4 deg | ff_hot | met |
+| iout_ratio, with mismatch | at most 2% | 0.72% | ss_cold sample 7 | met |
+| startup, settled to 1% | at most 500 us | 18.3 us | ss_cold, -40 C | met |
+| brokaw_stability | at least 45 deg | 90.7 deg | ff_hot | met |
 | vtoi_stability | at least 45 deg | 88.1 deg | ff_hot | met |
-| iq | at most 20 uA | 14.4 uA | typ | met |
-| model_agreement, Verilog-A model against the transistors | at most 2 mV | 0.13 mV | ff_hot | met |
+| iq | at most 20 uA | 13.8 uA | typ | met |
+| model_agreement, Verilog-A model against the transistors | at most 2 mV | 0.15 mV | ff_hot | met |
 
-vref_tc at each corner: 11.26 ppm/C at typ, 10.25 at ss_cold and 9.39 at ff_hot (the second revision had 21.9 at ff_hot).
+vref_tc at each corner: 11.05 ppm/C at typ, 10.04 at ss_cold and 9.71 at ff_hot. PSRR at 10 kHz: 57.5 dB at typ, 53.2 at ss_cold and 62.4 at ff_hot. The third revision had 63.0 dB at ss_cold, and the vs leg's high-impedance KICKB is why it is lower now (below).
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| brokaw_dc_return, the opened loop's signed return ratio at 0.01 Hz | at least 1000 | 2412 | ff_hot | met |
-| line_recovery, VREF within 1 mV after a 1 us step 3.0 to 3.6 V and back | at most 50 us | 2.16 us | ff_hot | met |
-| startup_peak, VREF's largest value on the 10 us ramp | at most 1.32 V | 1.958 V | ff_hot, 125 C | missed, pending |
+| npn_vcb_low and npn_vcb_high, Q1's and Q2's VCB | 0.2 to 0.6 V | 0.306 to 0.495 V | ff_hot, -40 C and ss_cold, 125 C | met |
+| brokaw_dc_return, the opened loop's signed return ratio at 0.01 Hz | at least 1000 | 2498 | ff_hot | met |
+| line_recovery, VREF within 1 mV after a 1 us step 3.0 to 3.6 V and back | at most 50 us | 8.3 us | ss_cold | met |
+| startup_peak, VREF's largest value on the 10 us ramp | at most 1.32 V | 2.90 V | ff_hot, 125 C | missed, pending |
 | r2_reach_above, VREF at R2 code 0 | at least 105.5 mV above 1.200 V | 107.6 mV | ff_hot | met |
 | r2_reach_below, VREF at R2 code 31 | at least 123.1 mV below 1.200 V | 125.7 mV | ss_cold | met |
 | r4_reach_above, IOUT at R4 code 15 | at least 4.4% above 2 uA | 6.19% | ss_cold | met |
 | r4_reach_below, IOUT at R4 code 0 | at least 4.4% below 2 uA | 5.08% | ff_hot | met |
-| startup_slow, VREF after a 2 ms ramp | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
-| startup_held, VREF from a zero state at full supply | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
-| startup_deadleg, VREF from a dead bias leg at full supply | 1.1 to 1.3 V, kick released | 1.1736 V | ff_hot, 125 C | met |
-| startup_deadleg_start_kick and _start_vcp, that run starts with the kick on and VCP at VDD | kick at least 2.5 V, VCP within 0.05 V of VDD | 3.0 V, 3.2 mV | ss_cold and ff_hot, 125 C | met (run at 9accb6c, below) |
+| startup_slow, VREF after a 2 ms ramp | 1.1 to 1.3 V, kick released | 1.1735 V | ff_hot, 125 C | met |
+| startup_held, VREF from a zero state at full supply | 1.1 to 1.3 V, kick released | 1.1735 V | ff_hot, 125 C | met |
+| startup_deadleg, VREF from a dead bias leg at full supply | 1.1 to 1.3 V, kick released | 1.1735 V | ff_hot, 125 C | met |
+| startup_deadleg_start_kick and _start_vcp, that run starts with the kick on and VCP at VDD | kick at least 2.5 V, VCP within 0.05 V of VDD | 3.0 V, 3.1 mV | ss_cold and ff_hot, 125 C | met |
 | opmap_released and opmap_good, equilibria with the kick released | exactly one in each sweep direction | 1 | every corner, both temperature ends, 3.0 and 3.6 V | met |
 
-The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 147 to 227 kHz, with 68 to 116 dB of loop gain at DC. A supply step moves VREF by at most 4.6 mV. The start-up draws 0.23 uA asleep at typ. The AC benches reach the good state from node sets (`bench/good_state.sp`), which only start Newton near it. Newton from ngspice's own start failed at scattered corners, as `doc/notes.md` records.
+Q1's and Q2's VCB at -40 and 125 C: 0.35 and 0.45 V at typ, 0.37 and 0.49 V at ss_cold, 0.31 and 0.37 V at ff_hot, where the third revision ran them at 0.05 V when hot. The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 144 to 219 kHz, with 68 to 116 dB of loop gain at DC, and c2 moves 0.14 V per volt of VREF at the crossing. KICKB follows VDD by 15 to 33 mV/V at 10 kHz, against an aim of 1 mV/V, and a 1 us supply step moves VREF by 53 to 112 mV for a few microseconds, against an aim of 30 mV. The start-up draws 0.23 uA asleep at typ. The AC benches reach the good state from node sets (`bench/good_state.sp`) with settings found by trial, and they fail any run whose operating point needed ngspice's transient fallback, whose AC figures were seen up to 20 dB off.
 
-The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 11910 um2, wiring capacitance of Y to nets other than VDD 8.7 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). The planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start (VREF 0.29 to 1.76 V); R2 trim bits 0 and 1 swapped at the top level fail the model row (10.6 mV at ff_hot), which no transistor row sees; and the bias leg's gate put back on Y, in the netlist and the layout alike, fails brokaw_dc_return (70 at ff_hot).
+The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 11910 um2, wiring capacitance of Y to nets other than VDD 8.7 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). Three of the four planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start; R2 trim bits 0 and 1 swapped at the top level fail the model row, which no transistor row sees. The bias leg's gate put back on Y is no longer caught: with the NPNs off the knee it leaves the DC return ratio above 1000 at typ and ss_cold, and at ff_hot its loop bench needs the transient fallback, which the bench refuses (pending).
 
-Beyond the sign-off corners, each block's benches ran at the six crossing corners (`make crossings`, table in `doc/notes.md`). Every row meets its limit there but two: the DC return ratio at ss, 3.0 V and 125 C (65), and the power-up peak, which misses 1.32 V everywhere. Both are in `signoff/pending` with every other open item.
+A supply hold on Y was built in this revision and taken out again. Its detector met every row written for it and held the 10 us ramp's peak to VREF's final value everywhere, but with HOLD on Y no AC bench reached a Newton operating point (`doc/notes.md`, attempt 4). The power-up peak therefore stays open. The crossing table in `doc/notes.md` was run with the vs leg's mirror at 2/10 um for the function, loop and PSRR benches only, before the mirror went to 2/5 um. Every open item is in `signoff/pending`.
 
-On the model, `make yield` trimmed 9995 of 10,000 mismatch-like draws within 5 mV of 1.200 V, with a median TC of 11.3 ppm/C and 99.99% of draws at or below 60 ppm/C, failures included (`doc/yield.md`, from the same run). The datasheet, `doc/datasheet.md`, was written at commit db24fb2 from the same run and its own curve benches, which add VREF during the line step, VREF on 1 us and 10 us ramps with their peaks, and IOUT over temperature in both ranges. The run's inputs differ from that commit only by a comment in `spice/brokaw_cell.sp`, as the datasheet says.
+On the model, `make yield` (`doc/yield.md`) and the datasheet (`doc/datasheet.md`) are still those of the third revision's run at 1b393ab and were not regenerated.
 
 | Brokaw cell | Resistor array |
 |---|---|
@@ -87,7 +89,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 43 seconds of wall time and 109 CPU-minutes (6504 s user and 56 s system, run at commit 1b393ab, the run of the tables above; the commits after it change documents, the datasheet and yield records, the pending list, the datasheet's own benches and one netlist comment). That is under the 150 CPU-minutes that CI allows but over the 100 we aim at, so the blocks still to be drawn have less room than planned (`doc/notes.md`, CPU time). A second clean-clone run at 76721d5, after those commits, passed with the same verdicts and figures in 16 minutes 29 seconds and 108 CPU-minutes. A third at 9accb6c, which adds the two rows that check the dead-leg run's starting state, passed with the same figures in 16 minutes 46 seconds and 110 CPU-minutes. A machine with 2 cores would need about 55 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 48 seconds of wall time and 97 CPU-minutes (5732 s user and 66 s system) at commit 41680bb, the run of the tables above; the commits after it change only documents and the pending list. That is inside the 100 CPU-minutes we aim at, which leaves 53 of CI's 150 for the three blocks still to be drawn and the variant. The TC and ratio benches now power up once at 27 C and sweep the temperature in DC, which took them from about 70 to 35 CPU-seconds a TC run and from 57 to 12 a ratio sample. A machine with 2 cores would need about 50 minutes.
 
 ## Layout of the repository
 
@@ -108,11 +110,11 @@ Every bench powers FULCRA through 10 ohm, drives the pins from `vdd_logic` throu
 
 | Bench | What it does |
 |---|---|
-| `function` | power-up at mid-codes, VREF, IOUT and the headroom margins |
+| `function` | power-up at mid-codes, VREF, IOUT, the headroom margins and Q1's and Q2's VCB (at -40 and 125 C for the VCB rows) |
 | `trim` | R2 sweep, then R4 and RNG sweep, at 27 C, in one transient each; the codes, the trimmed figures and each range's reach |
 | `tc` | trim, then a power-up at 27 C with the supply stepped 3.3, 3.0 and 3.6 V and, at each level, DC sweeps from the held state up to 125 C and down to -40 C; fails if the trimmed VREF is more than 5 mV off or any point leaves the good state |
 | `ratio` | IOUT in both ranges at 12 temperatures, from a power-up at 27 C and DC sweeps from the held state in each range |
-| `psrr`, `loop`, `vtoi_loop` | AC around the good state, Newton started from node sets; the loops are broken with Tian's probe at their pair in `fulcra_core`, the margin is taken at every 0 dB crossing, and the loop bench prints the signed DC return ratio |
+| `psrr`, `loop`, `vtoi_loop` | AC around the good state, Newton started from node sets, and a run whose operating point needed ngspice's transient fallback fails; the loops are broken with Tian's probe at their pair in `fulcra_core`, the margin is taken at every 0 dB crossing, the loop bench prints the signed DC return ratio and c2's movement per volt of VREF, and the PSRR bench KICKB's movement per volt of VDD |
 | `startup` | `uic` power-up with a 10 us ramp, settling against the run's own settled end state, and VREF's peak |
 | `startup_hold` | power-up from a 2 ms ramp, and from all-zero nodes with the supply at full |
 | `startup_deadleg` | start from an operating point with the bias leg dead, VCP at VDD and the kick on |

@@ -133,21 +133,21 @@ With attempt 1's detector replaced by an ideal release at a fixed supply level (
 
 Figures here are from `signoff sim ... --schematic` at one corner, run by hand on 2026-12-26, unless an entry names the sign-off run.
 
-**NPNs at the knee when hot.** vs was two diode-connected units fed from Q1's copy, so it fell from 1.5 V at -40 C to 1.0 V at 125 C and Q1 and Q2 ran at VCB near 0.05 V at every hot corner. vs now comes from a delta-VBE leg of its own: QVA (diode) carries four times QVB's current through a 4:1 HV PMOS mirror, QVB's emitter resistor RV sets the current, and RG lifts vs a PTAT drop above QVA's VBE. MN5 carries the leg's own current, so KICKB no longer needs Q1 to run. VCB is now 0.31 to 0.50 V at the three corners and both temperature ends (own rows npn_vcb_low and npn_vcb_high), and 0.30 to 0.51 V at the six crossings.
+**NPNs at the knee when hot.** vs was two diode-connected units fed from Q1's copy, so it fell from 1.5 V at -40 C to 1.0 V at 125 C and Q1 and Q2 ran at VCB near 0.05 V at every hot corner. vs now comes from a delta-VBE leg of its own: QVA (diode) carries four times QVB's current through a 4:1 HV PMOS mirror, QVB's emitter resistor RV sets the current, and RG lifts vs a PTAT drop above QVA's VBE. MN5 carries the leg's own current, so KICKB no longer needs Q1 to run. On the schematic VCB was then 0.31 to 0.50 V at the three corners and both temperature ends (own rows npn_vcb_low and npn_vcb_high) and 0.30 to 0.51 V at the six crossings; the README gives the sign-off run's figures on the extracted cell.
 
 **A VBE plus a PTAT drop is not flat at 1.4 V.** With RV and RG both in rhigh, vs rose by 1.6 mV/K, because the zero-TC sum of a VBE and a PTAT drop lies near 1.0 V for this model, and the level we need (VBG + 0.35 V) sits well above it. Half of RV in rppd makes RG/RV fall with temperature by about 0.1%/K, which flattens vs to within 0.14 V from -40 to 125 C at each corner. The resistor corners then move vs the right way at the sign-off corners (wcs lifts it in the cold, bcs lowers it when hot).
 
 **QVB on the Early slope.** With QVB's collector on the mirror's diode node its VCE was about 2.4 V, past the model's 1.6 V, and KICKB moved 120 mV per volt of VDD. MNVC, an HV NMOS with its gate on KICKB, now holds QVB's collector near 1.45 V. A 4 um wide single PMOS for the 4:1 side gave another ratio than four 1 um units, so the mirror is built of units.
 
-**Leg speed against its supply rejection.** With the mirror at 1/20 um the leg took 20 us to settle after the kick released in the cold, and an ideal hold released at 2.7 V still left 2.1 V of peak at typ, -40 C. At 0.5/5 um it settles in microseconds and the same ideal hold gave 1.18 to 1.31 V at every corner and both temperature ends. The short mirror moved KICKB by up to 77 mV per volt of VDD at ff, 3.0 V, 125 C and cost PSRR at the hot crossings, so the mirror is 2/10 um: KICKB moves 5 to 10 mV per volt of VDD at the three corners, the DC return ratio is at least 1000 at every crossing, and the hold (not built) will want the leg faster again.
+**Leg speed against its supply rejection.** With the mirror at 1/20 um the leg took 20 us to settle after the kick released in the cold, and an ideal hold released at 2.7 V still left 2.1 V of peak at typ, -40 C. At 0.5/5 um it settles in microseconds and the same ideal hold gave 1.18 to 1.31 V at every corner and both temperature ends, but KICKB then moved up to 77 mV per volt of VDD at ff, 3.0 V, 125 C. At 2/10 um the first clean-clone CI run of this revision (commit 51fcfd7) failed: the model bench's power-up at -40 C and the start-up at ss_cold, -40 C were still moving when read, because the leg was still settling. The mirror is now 2/5 um, which settles in time (start-up 11 to 18 us to 1% on the extracted core) and leaves KICKB moving 15 to 33 mV per volt of VDD at 10 kHz.
 
 **Latch breaker on vs.** XMND's source stays on vs. Moved to c1 it left a second state near 1.02 to 1.15 V at -40 C with the kick released, and with XMND removed VREF latched at the rail at every corner on every start.
 
-**AC operating points at the hot corners.** With the leg in, Newton from the node sets failed at ff_hot and the AC benches ran on ngspice's transient fallback. Its end state gave PSRR at ff_hot anywhere from 41 to 53 dB depending on the fallback's time settings, where a transient run with 10 mV of 10 kHz ripple on VDD gives 65 dB. A gmin of 1e-11 with the 1 Tohm shunt lets Newton's gmin stepping reach the state at the three corners and four of the six crossings (65.8 dB at ff_hot). At ss, 3.0 V, 125 C and ff, 3.0 V, 125 C the fallback still runs, so their figures in the crossing table are marked.
+**AC operating points.** With the leg in, Newton from the node sets failed at ff_hot and the AC benches ran on ngspice's transient fallback. Its end state gave PSRR at ff_hot anywhere from 41 to 53 dB depending on the fallback's time settings, where a transient run with 10 mV of 10 kHz ripple on VDD gives 65 dB, and the DC return ratio at ff_hot read 1823 from the fallback, where Newton gives 1403 with a 1 Tohm shunt on every node and 2498 without it. Which settings let Newton through moved with every netlist change, so they were found by trial at the three corners on the extracted core: gmin 1e-11 and a relative tolerance of 1e-3 for the operating point in the loop and PSRR benches, the same with a 1 Tohm shunt in the V-to-I loop bench. The loop benches' post script and a new post script on the PSRR bench now fail any run whose operating point needed the fallback, so an AC figure is never read from it.
 
-**Power-up peak without the hold.** With the leg the cold peak no longer comes from KICKB stepping, but Y still starts low, and XMND now pulls VREF out of the rail only once it passes vs + VTH, which is higher than before when hot. The peak on the 10 us ramp is 1.3 to 3.1 V. With an ideal release on VDD (a scratch copy only) the window is 2.7 to 2.9 V at -40 C and 2.5 to 2.9 V at 125 C. No detector of device drops was built that stays in that window at the three corners: VDD against KICKB plus an LV PMOS VSG lands at 2.50 to 2.90 V but puts 1.35 V on an LV gate at 3.6 V, and VDD against vs plus an HV VGS and VSG drifts from 2.39 to 3.0 V. The hold stays in `signoff/pending`.
+**Power-up hold, attempt 4.** With the leg the cold peak no longer comes from KICKB stepping, but Y still starts low, so the 10 us ramp peaks at 1.35 to 2.90 V (extracted core). With an ideal release on VDD (a scratch copy only) the window was 2.7 to 2.9 V at -40 C and 2.5 to 2.9 V at 125 C. A plain stack of device drops against VDD drifted from 2.39 to 3.0 V over the corners, and VDD against KICKB plus an LV PMOS VSG fitted (2.50 to 2.90 V) but released at about 1.3 V at ff_hot, 125 C while the leg was still starting. The detector that was built compares the two currents instead: a copy of the leg's current through an LV PMOS whose gate is on KICKB must outrun a quarter of another copy before hold rises, so a leg that is starting releases nothing, and a fivefold mirror gain once hold is up gives the hysteresis. A capacitor and a small sink from the start-up reference keep hold at VSS while the supply rises. On the schematic it released at 2.10 to 2.85 V with 0.23 to 1.07 V of hysteresis, the 10 us ramp and a 1 ms sweep never took VREF above its final value at any corner or temperature end, and a patch that left out the capacitor raised hold to 1.3 to 1.5 V under 2 V of supply at 125 C, which an early-hold row caught. Four things failed on the way, each recorded here because the next attempt will meet them: a chain-side hysteresis and a switched sink moved the ss_cold, -40 C release to 2.89 to 3.0 V or released early at ff_hot; 14 fF of estimated wire from the leg's mirror gate to VSS, when the detector sat in the start-up, made KICKB jump 0.2 V on a 1 us supply step, so the detector moved into the cell; the detector's output starting at zero meant released until an inverter was taken out; and ngspice stopped at Q1 with "timestep too small" as HOLD let go or took over, which a 0.2 pF capacitor on hold and a truncation tolerance of 1 in the power-ups cured. It was taken out because with HOLD on Y no AC bench reached a Newton operating point at any corner, even with HOLD's gate driven through a buffer or the detector's nodes set near their values, while with HOLD's gate tied to VDD the same decks solved at once. The fivefold mirror also drew 0.67 uA against the detector's 0.2 uA budget. startup_peak and the hold stay in `signoff/pending`.
 
-**KICKB's supply rejection and node impedance.** KICKB sits on MN5 over RG (1.8 Mohm), so its node impedance is about 2 Mohm, not the 100 kohm we aimed at, and it moves 5 to 10 mV per volt of VDD at 10 kHz at the three corners (aim 1 mV/V). VREF's PSRR at 10 kHz is 59 to 66 dB at the corners and 55 to 66 dB at the crossings, under the 60 dB aim at ss_cold and the hot, low-supply crossings. Both are in `signoff/pending`.
+**KICKB's supply rejection and node impedance.** KICKB sits on MN5 over RG (1.8 Mohm), so its node impedance is about 2 Mohm, not the 100 kohm we aimed at. VREF's PSRR at 10 kHz is 53 to 62 dB at the three corners on the extracted core, under the 60 dB aim at typ and ss_cold, and the stretch row's 55 dB is missed at ss_cold. Both are in `signoff/pending`.
 
 ## Model
 
@@ -167,7 +167,7 @@ The switch gate current and leakage are the circuit's, and the transistors' rows
 
 ## Crossing runs
 
-With the vs leg (commit of this revision, schematic of every block, `signoff sim bench/crossings.toml BENCH --corner CORNER --schematic`, 2026-12-26), the function, loop and PSRR benches at the six crossings. The other crossing benches (trim, V-to-I loop, start-up, line step, ramps) were not rerun with the leg; their figures below are from the third revision. Passives are res, cap and hbt together. Where ngspice's operating point came from its transient fallback the figure is marked (t), which at ff_hot gave PSRR 12 to 24 dB off a transient ripple run, so those two figures are not trusted.
+With the vs leg, its mirror then at 2/10 um (the final mirror is 2/5 um and was not run here), schematic of every block, `signoff sim bench/crossings.toml BENCH --corner CORNER --schematic` on 2026-12-26, the function, loop and PSRR benches at the six crossings. The other crossing benches (trim, V-to-I loop, start-up, line step, ramps) were not rerun with the leg; their figures below are from the third revision. Passives are res, cap and hbt together. Where ngspice's operating point came from its transient fallback the figure is marked (t), which at ff_hot gave PSRR 12 to 24 dB off a transient ripple run, so those two figures are not trusted.
 
 | Corner | VREF | Q1/Q2 VCB | loop margin | DC return | c2 per V of VREF at crossing | PSRR 10 kHz | KICKB per V of VDD |
 |---|---|---|---|---|---|---|---|
