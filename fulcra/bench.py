@@ -110,9 +110,10 @@ def simulate(env: dict, name: str, text: str, tags: list) -> dict:
 # bench: some mismatch samples stop at "timestep too small" at Q1 near 9 us
 # of a 10 us ramp. A 1 Tohm shunt on every node helps the same way, and so
 # does a current tolerance of 0.1 pA: with the default 1 pA, 10 of 30
-# samples at typ stopped at Q1 near 20 us into the ramp. Since the hold came
-# in, the step where HOLD lets go stopped 6 of 33 runs at Q1 the same way; a
-# truncation-error tolerance of 1 (default 7) let every one finish.
+# samples at typ stopped at Q1 near 20 us into the ramp. With the supply hold
+# tried in this revision the step where HOLD let go stopped 6 of 33 runs at Q1
+# the same way; a truncation-error tolerance of 1 (default 7) let every one
+# finish, and it stays.
 POWER_UP = "PWL(0 0 50u {vdd})"
 POWER_UP_OPTIONS = "rshunt=1e12 abstol=1e-13 trtol=1"
 
