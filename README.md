@@ -64,7 +64,7 @@ Q1's and Q2's VCB at -40 and 125 C: 0.35 and 0.45 V at typ, 0.37 and 0.49 V at s
 
 The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 11910 um2, wiring capacitance of Y to nets other than VDD 8.7 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). Three of the four planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start; R2 trim bits 0 and 1 swapped at the top level fail the model row, which no transistor row sees. The bias leg's gate put back on Y is no longer caught: with the NPNs off the knee it leaves the DC return ratio above 1000 at typ and ss_cold, and at ff_hot its loop bench needs the transient fallback, which the bench refuses (pending).
 
-A supply hold on Y was built in this revision and taken out again. Its detector met every row written for it and held the 10 us ramp's peak to VREF's final value everywhere, but with HOLD on Y no AC bench reached a Newton operating point (`doc/notes.md`, attempt 4). The power-up peak therefore stays open. The crossing table in `doc/notes.md` was run with the vs leg's mirror at 2/10 um for the function, loop and PSRR benches only, before the mirror went to 2/5 um. Every open item is in `signoff/pending`.
+A supply hold on Y was built in this revision and taken out again. Its detector met every row written for it and held the 10 us ramp's peak to VREF's final value everywhere, but with HOLD on Y no AC bench reached a Newton operating point (`doc/notes.md`, attempt 4). The power-up peak therefore stays open. The crossing tables in `doc/notes.md` give the function, loop and PSRR benches at the six crossings on the final extracted circuit: VCB stays in 0.2 to 0.6 V everywhere, but at two hot, low-supply crossings the AC benches reach no Newton operating point. Every open item is in `signoff/pending`.
 
 On the model, `make yield` (`doc/yield.md`) and the datasheet (`doc/datasheet.md`) are still those of the third revision's run at 1b393ab and were not regenerated.
 

@@ -167,6 +167,19 @@ The switch gate current and leakage are the circuit's, and the transistors' rows
 
 ## Crossing runs
 
+With the final circuit (vs leg mirror at 2/5 um, no hold), `brokaw_cell` and `brokaw_resistors` extracted, `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-26 at commit 6b6b365, the function, loop and PSRR benches at the six crossings. "fallback" means ngspice reached the operating point only by its transient fallback, which the benches now refuse, so no figure was taken; at ff, 3.0 V, 125 C the PSRR bench's fallback itself stopped at "timestep too small". The other crossing benches were not rerun in this revision.
+
+| Corner | VREF | Q1/Q2 VCB | loop margin | DC return | c2 per V of VREF at crossing | PSRR 10 kHz | KICKB per V of VDD |
+|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.1918 V | 0.379 to 0.380 V | 92.6 deg | 6.5e5 | 0.143 | 53.8 dB | 32 mV |
+| ss, 3.0 V, 125 C, wcs | 1.1875 V | 0.494 to 0.495 V | fallback | fallback | fallback | fallback | fallback |
+| ff, 3.0 V, 125 C, bcs | 1.1738 V | 0.359 to 0.360 V | fallback | fallback | fallback | stopped | stopped |
+| ff, 3.6 V, -40 C, bcs | 1.1839 V | 0.306 to 0.308 V | 90.6 deg | 1.9e5 | 0.148 | 60.8 dB | 19 mV |
+| ss, 3.0 V, -40 C, bcs | 1.1842 V | 0.296 to 0.298 V | 91.3 deg | 1.4e5 | 0.154 | fallback | fallback |
+| ff, 3.6 V, 125 C, wcs | 1.1870 V | 0.509 V | 91.7 deg | 3280 | 0.132 | 55.4 dB | 24 mV |
+
+Before the final sizing, with the mirror at 2/10 um and the circuit as schematic, the same three benches gave the table below.
+
 With the vs leg, its mirror then at 2/10 um (the final mirror is 2/5 um and was not run here), schematic of every block, `signoff sim bench/crossings.toml BENCH --corner CORNER --schematic` on 2026-12-26, the function, loop and PSRR benches at the six crossings. The other crossing benches (trim, V-to-I loop, start-up, line step, ramps) were not rerun with the leg; their figures below are from the third revision. Passives are res, cap and hbt together. Where ngspice's operating point came from its transient fallback the figure is marked (t), which at ff_hot gave PSRR 12 to 24 dB off a transient ripple run, so those two figures are not trusted.
 
 | Corner | VREF | Q1/Q2 VCB | loop margin | DC return | c2 per V of VREF at crossing | PSRR 10 kHz | KICKB per V of VDD |
