@@ -97,8 +97,8 @@ XMPS2 sense vcp ps vdd sg13_hv_pmos w=2u l=1u ng=1 $ half of XMP2
 XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at ff_hot, 0.5/10 did not
 
 * cascode gate bias
-* kickb sits a VGS above vs, which a delta-VBE leg of its own holds near
-* VBG + 0.3 V at every temperature, so Q1 and Q2 keep VCB of 0.3 to 0.5 V.
+* kickb sits a VGS above vs, which a delta-VBE leg of its own holds about
+* 0.3 to 0.5 V above VBG from -40 to 125 C, so that is Q1's and Q2's VCB.
 * Two VBEs fed from Q1's copy fell 0.5 V from cold to hot and left the NPNs
 * at the knee at 125 C; a drop fed from Q1's copy would follow VREF and turn
 * the compensation round. The leg needs no current from Q1, so kickb is at
