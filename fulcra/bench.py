@@ -164,7 +164,8 @@ HOLD_S = 0.1
 
 def hold_lines(path) -> list:
     """Lines that hold VREF and every net of the core at the last row of a state
-    file, at the sweep points beyond 27.5 C on the side that V(hold) gives.
+    file, at the sweep point one step from 27 C on the side that V(hold) gives:
+    beyond 27.5 C for +1 and below 26.5 C for -1, so 27 C itself is free.
 
     Names with a # are the devices' own nodes, which the deck cannot reach.
     """
@@ -172,7 +173,7 @@ def hold_lines(path) -> list:
     for name, values in wrdata(path).items():
         if name == "vref" or (name.startswith(CORE) and "#" not in name):
             lines.append(f"Bhold{len(lines)} {name} 0 I = {HOLD_S:g}*(v({name}) - {values[-1]:.9g})"
-                         f"*((temper - 27.5)*v(hold) > 0)")
+                         f"*((temper - 27 - 0.5*v(hold))*v(hold) > 0)")
     if len(lines) < 3:
         raise NgspiceError(f"{path}: no net of the core")
     return lines
@@ -198,7 +199,7 @@ def power_up(env: dict, name: str, fixture: str, supply: str, ends: list, max_st
     return results(log, tags), {tag: hold_lines(folder / f"state_{tag}.txt") for tag in tags}
 
 
-# sweep, start, stop, and the side of 27.5 C on which the state is held
+# sweep, start, stop, and the side of 27 C on which the state is held
 SWEEPS = (("hot", 27, 125, -1), ("cold", 27, -40, 1))
 
 

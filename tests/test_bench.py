@@ -55,12 +55,13 @@ def test_state_lines():
 def test_hold_lines_from_the_last_row():
     assert hold_lines(CASES / "state_small.txt") == [
         "Vhold hold 0 0",
-        "Bhold1 vref 0 I = 0.1*(v(vref) - 1.2014434)*((temper - 27.5)*v(hold) > 0)",
-        "Bhold2 xfix.xbench.xcore.vbg 0 I = 0.1*(v(xfix.xbench.xcore.vbg) - 1.0445331)*((temper - 27.5)*v(hold) > 0)",
+        "Bhold1 vref 0 I = 0.1*(v(vref) - 1.2014434)*((temper - 27 - 0.5*v(hold))*v(hold) > 0)",
+        "Bhold2 xfix.xbench.xcore.vbg 0 I = 0.1*(v(xfix.xbench.xcore.vbg) - 1.0445331)"
+        "*((temper - 27 - 0.5*v(hold))*v(hold) > 0)",
         "Bhold3 xfix.xbench.xcore.xcell.y 0 I = 0.1*(v(xfix.xbench.xcore.xcell.y) - 2.8289012)"
-        "*((temper - 27.5)*v(hold) > 0)",
+        "*((temper - 27 - 0.5*v(hold))*v(hold) > 0)",
         "Bhold4 xfix.xbench.xcore.xcell.x48.s1 0 I = 0.1*(v(xfix.xbench.xcore.xcell.x48.s1) - 5.4268e-10)"
-        "*((temper - 27.5)*v(hold) > 0)",
+        "*((temper - 27 - 0.5*v(hold))*v(hold) > 0)",
     ]
 
 
