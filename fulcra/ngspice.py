@@ -125,3 +125,8 @@ def transient_fallback(text: str) -> bool:
     """True if ngspice reached an operating point only by its transient
     fallback, whose end state has given AC figures far off a Newton solve."""
     return bool(re.search(r"^\s*Note: Transient op started", text, re.M))
+
+
+def analyses_finished(text: str) -> int:
+    """How many analyses of a run wrote their rows."""
+    return len(re.findall(r"^\s*No\. of Data Rows\s*:\s*[1-9]", text, re.M))

@@ -178,3 +178,11 @@ def test_transient_fallback_found_and_not():
     assert transient_fallback("Note: Starting dynamic gmin stepping\nNote: Transient op started\nNote: Transient op finished successfully\n")
     assert not transient_fallback("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert not transient_fallback("")
+
+
+def test_analyses_finished_counts_rows():
+    from fulcra.ngspice import analyses_finished
+    assert analyses_finished("No. of Data Rows : 1\nNote: x\nNo. of Data Rows : 121\n") == 2
+    assert analyses_finished("No. of Data Rows : 0\n") == 0
+    assert analyses_finished("Note: Starting dynamic gmin stepping\n") == 0
+    assert analyses_finished("") == 0
