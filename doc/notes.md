@@ -149,6 +149,10 @@ Figures here are from `signoff sim ... --schematic` at one corner, run by hand o
 
 **KICKB's supply rejection and node impedance.** KICKB sits on MN5 over RG (1.8 Mohm), so its node impedance is about 2 Mohm, not the 100 kohm we aimed at. VREF's PSRR at 10 kHz is 53 to 62 dB at the three corners on the extracted core, under the 60 dB aim at typ and ss_cold, and the stretch row's 55 dB is missed at ss_cold. Both are in `signoff/pending`.
 
+**Hot DC sweep held at 27 C.** The TC and ratio sweeps hold the powered state at the point one step before 27 C and let go there. The hold's switch sat at 27.5 C on both sides, so the hot sweep (26 to 125 C) was still held at 27 C, and its check that 27 C repeats the power-up could not fail; only the cold sweep's was real. The switch now sits halfway to the held point on each side (26.5 C for the hot sweep, 27.5 C for the cold), so both sweeps solve 27 C and both checks compare. `python3 bench/tc.py` and `python3 bench/ratio.py` at typ on the schematic, run by hand on 2026-12-26 at commit 9d2fb8a, passed with every sweep point on the good state (TC 11.08 ppm/K, ratio error 0.0076%).
+
+**Operating-point check on an empty log.** The PSRR bench's post script passed a run whose log held no analysis at all, since it only looked for the transient fallback. It now also fails a log with no finished analysis.
+
 ## Model
 
 The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
