@@ -89,7 +89,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 48 seconds of wall time and 97 CPU-minutes (5732 s user and 66 s system) at commit 41680bb, the run of the tables above; the commits after it change only documents, the pending list and one code comment. A second clean-clone run at 84e79ac, after those commits, passed with the same verdicts and figures in 16 minutes 15 seconds and 94 CPU-minutes (5554 s user and 63 s system). That is inside the 100 CPU-minutes we aim at, which leaves 53 of CI's 150 for the three blocks still to be drawn and the variant. The TC and ratio benches now power up once at 27 C and sweep the temperature in DC, which took them from about 70 to 35 CPU-seconds a TC run and from 57 to 12 a ratio sample. A machine with 2 cores would need about 50 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone took 16 minutes 48 seconds of wall time and 97 CPU-minutes (5732 s user and 66 s system) at commit 41680bb, the run of the tables above; the commits after it change only documents, the pending list and one code comment. A second clean-clone run at 84e79ac, after those commits, passed with the same verdicts and figures in 16 minutes 15 seconds and 94 CPU-minutes (5554 s user and 63 s system). A third at eaebee1, after two bench mends (the hot temperature sweep now solves its 27 C point instead of holding it, and the PSRR bench's operating-point check fails a log with no finished analysis), passed with the same verdicts and the same figures to the digits in the tables in 16 minutes 23 seconds and 94 CPU-minutes (5577 s user and 63 s system). That is inside the 100 CPU-minutes we aim at, which leaves 53 of CI's 150 for the three blocks still to be drawn and the variant. The TC and ratio benches now power up once at 27 C and sweep the temperature in DC, which took them from about 70 to 35 CPU-seconds a TC run and from 57 to 12 a ratio sample. A machine with 2 cores would need about 50 minutes.
 
 ## Layout of the repository
 
