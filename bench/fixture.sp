@@ -57,7 +57,10 @@ Vrange_sweep drive_range fixed_range PULSE(0 {(sweep==2)*vdd_logic} {start+1*slo
 Rrange drive_range rng 1k
 
 * product
-Xcore vdd 0 vref vsns vr4 vfb iout rng r2_trim0 r2_trim1 r2_trim2 r2_trim3 r2_trim4
+* The hold detector's own supply pin, joined to VDD in the product, comes in
+* through a meter.
+Vhold_meter vdd vdd_hold 0
+Xcore vdd 0 vref vsns vr4 vfb iout rng vdd_hold r2_trim0 r2_trim1 r2_trim2 r2_trim3 r2_trim4
 + r4_trim0 r4_trim1 r4_trim2 r4_trim3 fulcra_core
 
 * loads

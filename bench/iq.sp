@@ -6,12 +6,13 @@ Vsupply sup 0 PWL(0 0 10u {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
 .control
-save i(vsupply) i(v.xfix.xbench.vmeter) v(vref) v(xfix.xbench.xcore.xstartup.kick)
+save i(vsupply) i(v.xfix.xbench.vmeter) i(v.xfix.xbench.vhold_meter) v(vref) v(xfix.xbench.xcore.xstartup.kick)
 + @n.xfix.xbench.xcore.xstartup.xmpr.nsg13_hv_pmos[ids] @n.xfix.xbench.xcore.xstartup.xmpi.nsg13_hv_pmos[ids] @n.xfix.xbench.xcore.xstartup.xmk1.nsg13_hv_nmos[ids] @n.xfix.xbench.xcore.xstartup.xmk2.nsg13_hv_nmos[ids]
 + @n.xfix.xbench.xcore.xstartup.xmk3.nsg13_hv_nmos[ids]
 tran 0.1u 300u uic
 meas tran supply_a avg i(vsupply) from=250u to=300u
 meas tran iout_a avg i(v.xfix.xbench.vmeter) from=250u to=300u
+meas tran detector_a avg i(v.xfix.xbench.vhold_meter) from=250u to=300u
 meas tran vref_level avg v(vref) from=250u to=300u
 meas tran kick max v(xfix.xbench.xcore.xstartup.kick) from=250u to=300u
 
@@ -40,6 +41,10 @@ if good = 1
   print iq_ua
   let startup_sleep_ua = (xmpr_a + xmpi_a + xmk1_a + xmk2_a + xmk3_a) * 1e6
   print startup_sleep_ua
+
+  * hold detector, from its own supply pin
+  let detector_ua = detector_a * 1e6
+  print detector_ua
 end
 .endc
 .end

@@ -2,6 +2,7 @@
 .include spice/fulcra.sp
 .include bench/fixture.sp
 .include bench/good_state.sp
+.include bench/hold_tie.sp
 
 Vsupply sup 0 {vdd}
 Xfix sup vref vsns vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
@@ -38,6 +39,21 @@ if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
   let const.good_state = 0
 end
 print const.vref_op_v const.kick_op_v const.good_state
+
+* state without the tie
+* The tie opens 1 us in, and the state must stand for 100 us without it:
+* VREF within 0.5 mV of the operating point, hold within 0.1 V of VDD and
+* the kick released.
+tran 0.1u 100u 0 0.1u
+meas tran vref_untied_v avg v(vref) from=90u to=100u
+let hold_drop = v(xfix.vdd) - v(xfix.xcore.hold)
+meas tran hold_drop_v max hold_drop from=1.2u to=100u
+meas tran kick_untied_v max v(xfix.xcore.xstartup.kick) from=1.2u to=100u
+let untied_drift_mv = (vref_untied_v - const.vref_op_v) * 1000
+if abs(untied_drift_mv) > 0.5 | hold_drop_v > 0.1 | kick_untied_v > 0.01
+  let const.good_state = 0
+end
+print untied_drift_mv hold_drop_v kick_untied_v const.good_state
 
 * voltage injection
 ac dec 20 0.01 1g

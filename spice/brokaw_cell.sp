@@ -1,5 +1,5 @@
 * brokaw_cell: amplifier-free Brokaw core, driver and bias leg
-.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense
+.subckt brokaw_cell vdd vss vref vbg e1 e2 vbp vcp kickb kickn sense hold vdd_hold
 
 * bipolar pair
 * Self-heating is off: a unit dissipates under 1 uW, and the thermal node
@@ -116,5 +116,36 @@ XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE r
 XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
 XRG vs nv vss rhigh w=0.5u l=660u b=0 $ 1.8 Mohm, PTAT drop near 0.7 V
 XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
+
+* power-up hold
+* HOLD keeps Y at VDD, so MP10 stays off until the detector below sees
+* enough supply for the core to take over. Released, its gate sits at VDD
+* and follows it.
+XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side mirror's 1 uA; at 1/1 the take-over stopped ngspice at Q1
+
+* supply hold detector
+* hold rises once VDD clears kickb by an LV PMOS VSG, which needs the vs leg
+* at its working level and headroom above it. The chain's current is a copy
+* of a leg unit and must outrun a sixth of that copy, so a leg that is still
+* starting releases nothing. Once hold is up the chain's mirror gains
+* fivefold, which is the hysteresis and makes the release snap. hold starts
+* at zero on every power-up, and with every current zero the start-up's
+* default pull keeps it there. The detector draws from its own pin,
+* vdd_hold, so a bench can meter it. The devices on pv sit here, since 14 fF
+* of wire to VSS on pv made KICKB jump by 0.2 V on a 1 us supply step.
+* The mirror into hold runs at an eighth of the chain and XMHQ gains it back
+* eightfold, so the detector stays inside its 0.2 uA.
+XMHR hr pv vdd_hold vdd sg13_hv_pmos w=2u l=5u ng=1 $ one vs leg unit, the chain's current
+XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb; wider or shorter spreads the release more over temperature
+XMHC hn vbg hs vdd sg13_hv_pmos w=1u l=1u ng=1 $ cascode, keeps the LV device's VSD near 1 V
+XMHD hn hn vss vss sg13_hv_nmos w=8u l=4u ng=1 $ chain current into a mirror, eight XMHO widths
+XMHO hm hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ an eighth of the chain
+XMHO2 hw hn vss vss sg13_hv_nmos w=4u l=4u ng=1 $ four more eighths once released, for hysteresis
+XMHT hm hold hw vss sg13_hv_nmos w=1u l=1u ng=1 $ switch, on while hold is high
+XMHP hm hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
+XMHQ hold hm vdd_hold vdd sg13_hv_pmos w=8u l=4u ng=1 $ eight XMHP widths, the chain's current into hold
+XMHL hl pv vdd_hold vdd sg13_hv_pmos w=0.5u l=7.5u ng=1 $ a sixth of XMHR's W/L
+XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
+XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ the sixth out of hold
 
 .ends brokaw_cell

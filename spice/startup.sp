@@ -1,5 +1,5 @@
 * startup: kicks VBG, the cascode gates and the bias leg until Q1 carries current
-.subckt startup vdd vss sense vbg kickb kickn
+.subckt startup vdd vss sense vbg kickb kickn hold
 
 * release reference
 XMPR pr vss vdd vdd sg13_hv_pmos w=0.5u l=200u ng=1 $ 0.23 uA at typ, the reference's whole current asleep
@@ -23,5 +23,14 @@ XQC qc qc vss vss npn13G2 Nx=1 selft=0 $ one unit, as Q1
 XMK1 vdd clamp vbg vss sg13_hv_nmos w=0.5u l=2u ng=1 $ as XMKC, so their VGS cancel
 XMK2 vdd kick kickb vss sg13_hv_nmos w=0.5u l=4u ng=1 $ lifts the cascode gates clear of VBG while kicking
 XMK3 vdd kick kickn vss sg13_hv_nmos w=0.5u l=4u ng=1 $ as XMK2, starts the bias leg
+
+* hold's default pull
+* hold is the hold detector's output in the Brokaw cell. XCH keeps it at VSS
+* while the supply rises, and a small sink from the reference keeps it there
+* once the reference runs, so HOLD stays on until the detector's own current
+* outruns both. Without XCH hold rose with the supply at 125 C and HOLD let
+* go near 1.3 V.
+XCH hold vss cap_cmim w=12u l=12u $ 0.2 pF; also slows HOLD's edges, without which ngspice stopped at Q1 as HOLD let go
+XMHN hold nr vss vss sg13_hv_nmos w=1u l=160u ng=1 $ about 6 nA at typ, present without the vs leg
 
 .ends startup
