@@ -1,45 +1,29 @@
 * FULCRA supply rejection over frequency, for the datasheet
 .include spice/fulcra.sp
 .include bench/fixture.sp
-.include bench/good_state.sp
-.include bench/hold_tie.sp
+.include bench/powered_state.sp
 
-Vsupply sup 0 DC {vdd} AC 1
+Vsupply sup 0 DC {vdd} PWL(0 0 10u {vdd}) AC 1
 Xfix sup vref vref vr4 vr4 iout fixture_core r2code=16 r4code=8 range=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* operating point
-* As in the sign-off's PSRR bench: the curve is written only from the good state.
+* flags in the const plot, since the powered state left a transient plot current
+setplot const
 let good = 1
 let vref_op_v = 0
 let kick_op_v = 0
-* the PSRR bench's operating-point settings
-option gmin=1e-11 reltol=1e-3
+* operating point
+* the powered state, held (bench/powered_state.sp)
 op
 let const.vref_op_v = v(vref)
 let const.kick_op_v = v(xfix.xcore.xstartup.kick)
-if const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
+if const.powered = 0 | const.vref_op_v < 1.1 | const.vref_op_v > 1.3 | const.kick_op_v > 0.01
   let const.good = 0
 end
 print const.vref_op_v const.kick_op_v const.good
-
-* state without the tie
-* The tie opens 1 us in, and the state must stand for 100 us without it:
-* VREF within 0.5 mV of the operating point, hold within 0.1 V of VDD and
-* the kick released.
-tran 0.1u 100u 0 0.1u
-meas tran vref_untied_v avg v(vref) from=90u to=100u
-let hold_drop = v(xfix.vdd) - v(xfix.xcore.hold)
-meas tran hold_drop_v max hold_drop from=1.2u to=100u
-meas tran kick_untied_v max v(xfix.xcore.xstartup.kick) from=1.2u to=100u
-let untied_drift_mv = (vref_untied_v - const.vref_op_v) * 1000
-if abs(untied_drift_mv) > 0.5 | hold_drop_v > 0.1 | kick_untied_v > 0.01
-  let const.good = 0
-end
-print untied_drift_mv hold_drop_v kick_untied_v const.good
 
 ac dec 20 10 10meg
 let rejection_db = -db(v(vref))

@@ -16,7 +16,7 @@ Xreplica vref replica_vbg replica_e1 replica_e2 0 0 0 0 0 0 brokaw_resistors
 .control
 set wr_singlescale
 set wr_vecnames
-option rshunt=1e12
+option rshunt=1e12 abstol=1e-13 trtol=1
 save v(vref) v(vsns) v(xfix.xcore.xstartup.kick)
 * The sweep starts from all-zero nodes as the supply steps up in 1 us, so
 * from a dead bias leg too.
