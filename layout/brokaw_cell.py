@@ -58,7 +58,7 @@ LEG_MIRROR_DRAINS = ["kickb", "kickb", "pv", "kickb", "kickb"]
 # net, last net, x). An even count of segments puts both ends at the bottom.
 # RV2 sits beside RG, so that the rhigh parts of the ratio match. RV keeps its
 # pSD 1.4 um from theirs, since rhigh's pSD and nSD must be identical (Rhi.b).
-LEG_RESISTORS = [("rg", "rhigh", 33.0, 20, "vs", "nv", 48.0),
+LEG_RESISTORS = [("rg", "rhigh", 33.0, 18, "vs", "nv", 48.0),
                  ("rv2", "rhigh", 33.0, 2, "vss", "ev2", 64.0),
                  ("rv", "rppd", 34.5, 10, "ev2", "ev", 67.1)]
 SEGMENT_PITCH = 0.8

@@ -114,7 +114,7 @@ XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 
 XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
 XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE resistor
 XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
-XRG vs nv vss rhigh w=0.5u l=600u b=0 $ 1.64 Mohm, PTAT drop near 0.64 V; at 660 um the hold let go at 2.96 V at ss_cold, -40 C
+XRG vs nv vss rhigh w=0.5u l=594u b=0 $ 1.62 Mohm, 18 units of RV2's 33 um, PTAT drop near 0.64 V; at 660 um the hold let go at 2.96 V at ss_cold, -40 C
 XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
 
 * power-up hold
