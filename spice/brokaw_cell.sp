@@ -104,6 +104,9 @@ XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at f
 * the compensation round. The leg needs no current from Q1, so kickb is at
 * its working level before the core runs. The start-up kicks kickb, which
 * pushes current through MN5 into QVA and starts the leg.
+* With QVB as one unit RG's drop was 18 delta-VBEs, so the NPNs' area draws
+* moved vs, and the hold's release with it, by 87 mV rms at ss_cold. Eight
+* units give VT ln 32, seven delta-VBEs in RG and 15 mV.
 XMVA pv pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ 10 um2 of gate, so the leg settles in microseconds at -40 C
 XMVB1 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ four units, QVA at 4x QVB's current
 XMVB2 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
@@ -111,9 +114,16 @@ XMVB3 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMVB4 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMN5 kickb kickb vs vss sg13_hv_nmos w=1.6u l=1u ng=1 $ XMN1's current density, so c1 and c2 sit near vs
 XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 V, off the Early slope
-XQVB qvc nv ev vss npn13G2 Nx=1 selft=0 $ one unit at a quarter of QVA's current
-XRV ev ev2 vss rppd w=0.5u l=345u b=0 $ 180 kohm, half of the 0.1 uA delta-VBE resistor
-XRV2 ev2 vss vss rhigh w=0.5u l=66u b=0 $ 180 kohm, rhigh half tilts RG/RV so vs stays flat
+XQVBA qvc nv ev vss npn13G2 Nx=1 selft=0 $ eight units at a quarter of QVA's current, delta-VBE VT ln 32
+XQVBB qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBC qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBD qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBE qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBF qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBG qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XQVBH qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
+XRV ev ev2 vss rppd w=0.5u l=690u b=0 $ 360 kohm, the rppd part of the 0.1 uA delta-VBE resistor
+XRV2 ev2 vss vss rhigh w=0.5u l=198u b=0 $ 540 kohm, six of RG's 33 um units; the rhigh part tilts RG/RV so vs stays flat
 XRG vs nv vss rhigh w=0.5u l=594u b=0 $ 1.62 Mohm, 18 units of RV2's 33 um, PTAT drop near 0.64 V; at 660 um the hold let go at 2.96 V at ss_cold, -40 C
 XQVA nv nv vss vss npn13G2 Nx=1 selft=0 $ one unit, the leg's VBE
 
