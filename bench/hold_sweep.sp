@@ -11,8 +11,11 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 * Without the 1 Tohm shunt, the 0.1 pA current tolerance and the 50 ns step
 * limit ngspice stopped at Q1 as HOLD let go or took over.
 option rshunt=1e12 abstol=1e-13
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(xfix.xbench.vdd) v(xfix.xbench.xcore.hold)
 tran 0.5u 1000u 0 0.05u uic
+wrdata hold_sweep.txt v(xfix.xbench.vdd) v(vref) v(xfix.xbench.xcore.hold)
 
 * levels
 * Read where the hold's gate crosses half the supply, from 1.2 V up (170 us)

@@ -8,28 +8,30 @@ from pathlib import Path
 
 import numpy as np
 
-from .datasheet_benches import (CURVE_BENCHES, STARTUP_TEMPS, blocks, check_stamp, read_curves, read_line,
-                                read_ramps, read_startup, simulate, stamp)
-from .datasheet_plots import (plot_line, plot_loop, plot_mismatch, plot_model, plot_psrr, plot_ramps,
-                              plot_startup, plot_temperature)
+from .datasheet_benches import (CURVE_BENCHES, STARTUP_TEMPS, blocks, check_stamp, read_curves,
+                                read_hold_sweep, read_line, read_ramps, read_startup, simulate, stamp)
+from .datasheet_plots import (plot_hold_sweep, plot_line, plot_loop, plot_mismatch, plot_model, plot_psrr,
+                              plot_ramps, plot_startup, plot_temperature)
 from .datasheet_runs import (BENCHES, CORNERS, ROOT, DatasheetError, fixture_conditions, levels,
                              model_measured, pin_rows, ports, read_model, read_signoff, tree_commit)
-from .datasheet_text import (join, line_caption, number, provenance, ramp_table, ramps_caption,
-                             write_document)
+from .datasheet_text import (hold_caption, hold_table, join, line_caption, number, provenance, ramp_table,
+                             ramps_caption, write_document)
 from .signoff_run import RunError, samples, worst
 
 COMMAND = "python3 -m fulcra.datasheet"
 
 
 def run_benches(sim: Path, commit: str, reuse: bool) -> tuple:
-    """Curve and start-up runs of the datasheet benches, made now or read back from the same commit."""
+    """Curve runs, and start-up and hold-sweep runs at both temperatures, made now or read back from the
+    same commit."""
     curves_out, startup_out = sim / "curves", sim / "startup"
     if reuse:
         check_stamp(sim, commit)
     else:
         (sim / "commit").unlink(missing_ok=True)
         simulate(CURVE_BENCHES, curves_out, [])
-        simulate(["startup"], startup_out, ["--at", "temp=" + ",".join(str(t) for t in STARTUP_TEMPS)])
+        temps = ["--at", "temp=" + ",".join(str(t) for t in STARTUP_TEMPS)]
+        simulate(["startup", "hold_sweep"], startup_out, temps)
         stamp(sim, commit)
     return curves_out, startup_out
 
@@ -69,6 +71,7 @@ def build(run_folder: Path, doc: Path, sim: Path, reuse: bool):
     curves_out, startup_out = run_benches(sim, commit, reuse)
     curves = read_curves(curves_out)
     startup = read_startup(startup_out)
+    sweep = read_hold_sweep(startup_out)
     line = read_line(curves_out)
     ramps = read_ramps(curves_out)
 
@@ -79,6 +82,7 @@ def build(run_folder: Path, doc: Path, sim: Path, reuse: bool):
         old.unlink()
     temperature_pngs = plot_temperature(curves, folder)
     made_from = provenance(blocks(curves_out))
+    startup_from = provenance(blocks(startup_out))
     corners = join(CORNERS)
     span = max(curves[c]["trim"][k] for c in CORNERS for k in ("iout_low_span_pct", "iout_high_span_pct"))
     psrr_worst = min(curves[c]["psrr_figures"]["psrr_worst_db"] for c in CORNERS)
@@ -100,9 +104,11 @@ def build(run_folder: Path, doc: Path, sim: Path, reuse: bool):
          f"VREF and the start-up kick during and after a 10 us supply ramp from 0 V, mid-codes, at {corners}"
          f" at -40 C (solid) and 125 C (dashed). VREF peaks at {peak:.2f} V during the ramp, and the slowest"
          f" case settles to 1% in {settle[slowest]:.1f} us ({slowest[0]}, {slowest[1]} C)."
-         f" {provenance(blocks(startup_out))}. Bench `startup` of `{BENCHES}`."),
+         f" {startup_from}. Bench `startup` of `{BENCHES}`."),
         (plot_ramps(ramps, folder), "Power-up ramps",
          ramps_caption(made_from) + "\n\n" + "\n".join(ramp_table(ramps))),
+        (plot_hold_sweep(sweep, folder), "Power-up hold",
+         hold_caption(sweep, startup_from) + "\n\n" + "\n".join(hold_table(sweep))),
         (temperature_pngs[1], "IOUT over temperature",
          f"IOUT in both ranges after trim at 27 C, from -40 to 125 C, at {corners}. Over temperature IOUT"
          f" moves by up to {span:.1f}% of its nominal value. {made_from}. Bench `temperature` of `{BENCHES}`."),

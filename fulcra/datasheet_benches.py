@@ -8,6 +8,8 @@ from .ngspice import NgspiceError, figures, wrdata
 
 CURVE_BENCHES = ["temperature", "psrr", "loop", "line", "ramps"]
 STARTUP_TEMPS = [-40, 125]
+HOLD_COLUMNS = ["time", "v(xfix.xbench.vdd)", "v(vref)", "v(xfix.xbench.xcore.hold)"]
+HOLD_FIGURES = ["hold_release_v", "hold_takeover_v", "sweep_vref_peak_v"]
 RAMPS = {"1us": "1 us", "10us": "10 us"}
 GOOD_LOW, GOOD_HIGH = 1.1, 1.3
 KICK_RELEASED_V = 0.01
@@ -125,6 +127,19 @@ def read_startup(out: Path) -> dict:
             found[corner, temp] = {
                 "record": record(folder / "startup_vref.txt"),
                 "figures": run_figures(folder, ["run.log", "post.log"], ["settle_us", "vref_peak_v"]),
+            }
+    return found
+
+
+def read_hold_sweep(out: Path) -> dict:
+    """Supply-sweep records and hold levels by (corner, temperature)."""
+    found = {}
+    for corner in CORNERS:
+        for temp in STARTUP_TEMPS:
+            folder = _at_temperature(out / "spec" / "hold_sweep", corner, temp)
+            found[corner, temp] = {
+                "record": record(folder / "hold_sweep.txt", HOLD_COLUMNS),
+                "figures": run_figures(folder, ["run.log"], HOLD_FIGURES),
             }
     return found
 

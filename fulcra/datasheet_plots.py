@@ -134,6 +134,30 @@ def plot_ramps(ramps: dict, folder: Path, until: float = 40e-6) -> str:
     return "ramps.png"
 
 
+def plot_hold_sweep(sweep: dict, folder: Path) -> str:
+    """VREF (top) and the hold detector's output (bottom) over the supply sweep, VDD in grey."""
+    plt = _pyplot()
+    fig, axes = plt.subplots(2, 1, figsize=(SIZE[0], 4.2), sharex=True)
+    styles = {STARTUP_TEMPS[0]: "-", STARTUP_TEMPS[1]: "--"}
+    for (corner, temp), run in sweep.items():
+        data = run["record"]
+        time = data["time"] * 1e3
+        axes[0].plot(time, data["v(vref)"], styles[temp], color=COLOURS[corner], label=f"{corner}, {temp} C")
+        axes[1].plot(time, data["v(xfix.xbench.xcore.hold)"], styles[temp], color=COLOURS[corner])
+
+    # supply, the same sweep in every run
+    data = next(iter(sweep.values()))["record"]
+    axes[1].plot(data["time"] * 1e3, data["v(xfix.xbench.vdd)"], ":", color="grey", label="VDD")
+    axes[0].set_ylabel("VREF (V)")
+    axes[1].set_ylabel("hold (V)")
+    axes[1].set_xlabel("time (ms)")
+    # beside the axes, since the six curves fill both panels
+    for axis in axes:
+        axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    _save(fig, folder / "hold_sweep.png")
+    return "hold_sweep.png"
+
+
 def plot_line(line: dict, folder: Path, before: float = 5e-6, after: float = 20e-6) -> str:
     """VREF's change from its level at the start of each supply edge, up (left) and down (right)."""
     plt = _pyplot()

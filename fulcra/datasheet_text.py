@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .datasheet_benches import RAMPS
+from .datasheet_benches import RAMPS, STARTUP_TEMPS
 from .datasheet_runs import BENCHES, CONFIG, CORNERS
 from .signoff_run import typical
 
@@ -73,6 +73,30 @@ def ramp_table(ramps: dict) -> list:
     for corner in CORNERS:
         lines.append(f"| {corner} | " + " | ".join(f"{ramps[corner, ramp]['peak']:.3f}" for ramp in RAMPS) + " |")
     return lines
+
+
+def hold_table(sweep: dict) -> list:
+    """Markdown lines of the hold's levels and VREF's rising peak for each corner and temperature."""
+    lines = ["| Corner | Temperature (C) | Release (V) | Take-over (V) | VREF peak, rising (V) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for temp in STARTUP_TEMPS:
+            found = sweep[corner, temp]["figures"]
+            lines.append(f"| {corner} | {temp} | {found['hold_release_v']:.3f} | {found['hold_takeover_v']:.3f}"
+                         f" | {found['sweep_vref_peak_v']:.3f} |")
+    return lines
+
+
+def hold_caption(sweep: dict, made_from: str) -> str:
+    release = [r["figures"]["hold_release_v"] for r in sweep.values()]
+    takeover = [r["figures"]["hold_takeover_v"] for r in sweep.values()]
+    return (f"VREF (top) and hold, the hold detector's output (bottom, VDD dotted), while VDD sweeps from 0 to"
+            f" 3.6 V in 0.5 ms and back to 0 V in 0.5 ms, mid-codes, at the process and passives of"
+            f" {join(CORNERS)}, each at {STARTUP_TEMPS[0]} C (solid) and {STARTUP_TEMPS[1]} C (dashed). hold"
+            " follows VDD once HOLD lets go. The table gives the supply at which hold crosses half of VDD on"
+            " the way up (release) and on the way down (take-over), and VREF's highest level on the way up."
+            f" HOLD lets go between {min(release):.2f} and {max(release):.2f} V and takes over again between"
+            f" {min(takeover):.2f} and {max(takeover):.2f} V. {made_from}. Bench `hold_sweep` of `{BENCHES}`.")
 
 
 def line_caption(line: dict, made_from: str) -> str:

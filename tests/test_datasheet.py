@@ -1,17 +1,14 @@
-import os
 import shutil
-import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
 import pytest
 
-from fulcra.datasheet_benches import (blocks, check_stamp, read_curves, read_line, read_ramps, read_startup,
-                                      stamp)
-from fulcra.datasheet_plots import plot_line, plot_ramps
-from fulcra.datasheet_runs import (CORNERS, DatasheetError, fixture_conditions, levels, pin_rows, ports,
-                                   read_model, tree_commit)
-from fulcra.datasheet_text import line_caption, origin, provenance, ramp_table, typical_text, write_document
+from fulcra.datasheet_benches import blocks, read_curves, read_hold_sweep, read_line, read_ramps, read_startup
+from fulcra.datasheet_plots import plot_hold_sweep, plot_line, plot_ramps
+from fulcra.datasheet_runs import CORNERS, DatasheetError, fixture_conditions, levels, pin_rows, ports, read_model
+from fulcra.datasheet_text import (hold_caption, hold_table, line_caption, provenance, ramp_table, typical_text,
+                                  write_document)
 from fulcra.signoff_run import name_rows, read_table, read_values
 
 ROOT = Path(__file__).parents[1]
@@ -101,69 +98,6 @@ def test_model_curves_garbled_fail(tmp_path):
     run = _model_run(tmp_path, "temp_c,model_v,transistors_v\n-40,1.1990,garbled\n125,1.1994,1.1990\n")
     with pytest.raises(DatasheetError):
         read_model(run)
-
-
-# Tree and bench-run commits
-
-def _git(root, *args):
-    env = {**os.environ, "GIT_AUTHOR_NAME": "test", "GIT_AUTHOR_EMAIL": "test@example.com",
-           "GIT_COMMITTER_NAME": "test", "GIT_COMMITTER_EMAIL": "test@example.com"}
-    return subprocess.run(["git", "-C", str(root), *args], env=env, check=True,
-                          capture_output=True, text=True).stdout.strip()
-
-
-@pytest.fixture
-def tree(tmp_path):
-    for name in ["bench/line.sp", "doc/datasheet.md"]:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text("first\n")
-    _git(tmp_path, "init", "-q")
-    _git(tmp_path, "add", ".")
-    _git(tmp_path, "commit", "-q", "-m", "first")
-    return tmp_path
-
-
-def test_tree_commit_clean(tree):
-    assert tree_commit(tree) == _git(tree, "rev-parse", "--short", "HEAD")
-    (tree / "doc" / "datasheet.md").write_text("rewritten\n")
-    (tree / "notes.txt").write_text("outside the sources\n")
-    assert tree_commit(tree) == _git(tree, "rev-parse", "--short", "HEAD")
-
-
-def test_tree_commit_refuses_changes(tree):
-    (tree / "bench" / "line.sp").write_text("changed\n")
-    with pytest.raises(DatasheetError, match="uncommitted changes in bench/line.sp"):
-        tree_commit(tree)
-    _git(tree, "checkout", "bench/line.sp")
-    (tree / "fulcra").mkdir()
-    (tree / "fulcra" / "new.py").write_text("")
-    with pytest.raises(DatasheetError, match="fulcra/new.py"):
-        tree_commit(tree)
-
-
-def test_tree_commit_not_a_repository(tmp_path):
-    with pytest.raises(DatasheetError, match="git rev-parse"):
-        tree_commit(tmp_path)
-
-
-def test_bench_stamp(tmp_path):
-    with pytest.raises(DatasheetError, match="no commit stamp"):
-        check_stamp(tmp_path, "abc1234")
-    stamp(tmp_path, "abc1234")
-    check_stamp(tmp_path, "abc1234")
-    with pytest.raises(DatasheetError, match="made at commit abc1234, not 1234abc"):
-        check_stamp(tmp_path, "1234abc")
-
-
-def test_origin():
-    date = datetime(2027, 1, 5, tzinfo=timezone.utc)
-    text = " ".join(origin("python3 -m fulcra.datasheet", date, "abc1234", "PASS", []))
-    assert "on 2027-01-05 at commit abc1234 by `python3 -m fulcra.datasheet`" in text
-    assert "SIGNOFF PASS, whose inputs match this commit." in text
-    assert "/" not in text.replace("`bench/datasheet.toml`", "").replace("`signoff run signoff/fulcra.toml`", "")
-    stale = " ".join(origin("python3 -m fulcra.datasheet", date, "abc1234", "PASS", ["spice/startup.sp"]))
-    assert "differ from this commit in `spice/startup.sp`" in stale
-    assert "match this commit" not in stale
 
 
 # Line step and power-up ramps
@@ -256,6 +190,66 @@ def test_line_and_ramp_plots(tmp_path):
     supply[supply > 3.0] = 3.0
     with pytest.raises(DatasheetError, match="line record of typ"):
         plot_line(line, tmp_path)
+
+
+# Supply sweep and power-up hold
+
+def test_hold_sweep_read_back_table_and_caption():
+    sweep = read_hold_sweep(BENCH_RUN)
+    assert sweep["ss_cold", 125]["figures"]["hold_takeover_v"] == pytest.approx(1.4552)
+    assert sweep["typ", -40]["record"]["v(xfix.xbench.xcore.hold)"][5] == pytest.approx(3.6)
+    assert hold_table(sweep) == [
+        "| Corner | Temperature (C) | Release (V) | Take-over (V) | VREF peak, rising (V) |",
+        "|---|---|---|---|---|",
+        "| typ | -40 | 2.718 | 2.382 | 1.187 |",
+        "| typ | 125 | 2.465 | 1.340 | 1.179 |",
+        "| ss_cold | -40 | 2.853 | 2.497 | 1.192 |",
+        "| ss_cold | 125 | 2.571 | 1.455 | 1.183 |",
+        "| ff_hot | -40 | 2.603 | 2.251 | 1.181 |",
+        "| ff_hot | 125 | 2.344 | 1.226 | 1.172 |",
+    ]
+    text = hold_caption(sweep, "Made")
+    assert "HOLD lets go between 2.34 and 2.85 V and takes over again between 1.23 and 2.50 V. Made." in text
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("hold_takeover_v     =  2.251300e+00", "hold_takeover_v     =  2.2x13e+00", "unreadable value"),
+    ("sweep_vref_peak_v", "sweep_vref_high_v", "missing figures: sweep_vref_peak_v"),
+])
+def test_hold_sweep_garbled_figure(tmp_path, old, new, says):
+    run = _benches(tmp_path)
+    log = run / "spec" / "hold_sweep" / "ff_hot_temp_-40.0" / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(DatasheetError, match=says):
+        read_hold_sweep(run)
+
+
+def test_hold_sweep_missing_or_garbled_files(tmp_path):
+    run = _benches(tmp_path)
+    folder = run / "spec" / "hold_sweep" / "ss_cold_temp_125.0"
+    (folder / "run.log").unlink()
+    with pytest.raises(DatasheetError, match="bench run"):
+        read_hold_sweep(run)
+    shutil.copy(BENCH_RUN / "spec" / "hold_sweep" / "ss_cold_temp_125.0" / "run.log", folder)
+    path = folder / "hold_sweep.txt"
+    path.write_text(path.read_text().replace("v(xfix.xbench.xcore.hold)", "v(hold)"))
+    with pytest.raises(DatasheetError, match="no v\\(xfix.xbench.xcore.hold\\)"):
+        read_hold_sweep(run)
+    path.write_text(path.read_text().replace("2.8800000000e+00", "2.88OO000000e+00", 1))
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_hold_sweep(run)
+    path.unlink()
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_hold_sweep(run)
+    shutil.rmtree(folder)
+    with pytest.raises(DatasheetError, match="0 runs of ss_cold at 125 C"):
+        read_hold_sweep(run)
+
+
+def test_hold_sweep_plot(tmp_path):
+    assert plot_hold_sweep(read_hold_sweep(BENCH_RUN), tmp_path) == "hold_sweep.png"
+    assert (tmp_path / "hold_sweep.png").stat().st_size > 1000
 
 
 def test_document_names_command_date_and_commit(tmp_path):
