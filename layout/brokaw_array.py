@@ -83,3 +83,34 @@ def npn_array(d, npn, pattern):
             d.riser(net, sx, channels, ends=[top_y])
             d.pin(METAL3, sx, top_y - 0.3, net, 0.2)
     return inner, ring
+
+
+def leg_npns(d, npn, qx, qy, inner, ring, units):
+    """QVA at (qx, qy), a diode on nv with its emitter on the ring, and a row of QVB units right of it."""
+    px = NPN_PITCH[0]
+    first, last = qx + px, qx + units * px
+    for index in range(units + 1):
+        d.top.add(gdstk.Reference(npn, (qx + index * px, qy)))
+
+    # QVA
+    d.rect(METAL1, qx + 0.9, qy + 1.01, qx + 1.5, qy + 1.25)
+    d.rect(METAL1, qx + 1.2, qy - 1.26, qx + 1.5, qy + 1.25)
+    d.rect(METAL2, qx - 1.6, qy - 0.3, qx - 0.8, qy + 0.3)
+    d.square(VIA1, qx - 1.35, qy, VIA)
+    d.rect(METAL1, qx - 1.5, qy - 0.15, qx - 1.2, inner[1] - ring / 2)
+    d.stub("D", "nv", qx + 1.35, qy + 1.1, STUB)
+
+    # QVB bases on QVA's strap, collectors and emitters on one bar each
+    d.rect(METAL1, qx + 0.9, qy - 1.26, last + 0.975, qy - 1.02)
+    d.rect(METAL1, first - 0.925, qy + 1.01, last + 0.925, qy + 1.25)
+    d.rect(METAL2, first - 0.925, qy - 0.3, last + 0.925, qy + 0.3)
+    d.stub("D", "qvc", first + 0.5, qy + 1.1, STUB)
+    d.square(VIA2, first, qy, VIA)
+    d.riser("ev", first, ["D"], ends=[qy])
+
+    # Substrate strip under the row, joined to the ring left of QVA, so that
+    # the far units keep LU.b
+    strip = qy - 3.13 - RING_GAP
+    left = qx - 3.15 - RING_GAP - ring
+    tap(d, left, strip - ring, last + 3.15, strip, p_type=True)
+    tap(d, left, strip, left + ring, inner[1] - ring, p_type=True)

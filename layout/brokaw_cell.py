@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from brokaw_array import NPN_PITCH, SPINES, kit_npn, npn_array
+from brokaw_array import NPN_PITCH, SPINES, kit_npn, leg_npns, npn_array
 from brokaw_hold import hold_detector, hold_feeds
 from brokaw_parts import MIN_TRACK, PAD, STUB, TRACK_PITCH, VIA, Drawing, Mos, microns, tap
 from drawing import METAL1, METAL2, METAL5, NWELL, THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, kit_pcell
@@ -33,6 +33,9 @@ RC_LENGTH = 100.0
 RC = {"w": "0.5u", "l": f"{RC_LENGTH / RC_SEGMENTS:g}u", "b": "0",
       "NumberOfSegments": str(RC_SEGMENTS), "SegmentConnection": "Serial"}
 
+# QVB units in a row right of QVA
+QVB_UNITS = 8
+
 # NPN array, bottom row first. 1 is Q1, 2 a unit of Q2, C a dummy on Q1's
 # collector and S a dummy on ground.
 NPN_PATTERN = ["CCCCC", "C222C", "S212S", "S222S", "SSSSS"]
@@ -58,9 +61,9 @@ LEG_MIRROR_DRAINS = ["kickb", "kickb", "pv", "kickb", "kickb"]
 # net, last net, x). An even count of segments puts both ends at the bottom.
 # RV2 sits beside RG, so that the rhigh parts of the ratio match. RV keeps its
 # pSD 1.4 um from theirs, since rhigh's pSD and nSD must be identical (Rhi.b).
-LEG_RESISTORS = [("rg", "rhigh", 33.0, 18, "vs", "nv", 48.0),
-                 ("rv2", "rhigh", 33.0, 2, "vss", "ev2", 64.0),
-                 ("rv", "rppd", 34.5, 10, "ev2", "ev", 67.1)]
+LEG_RESISTORS = [("rg", "rhigh", 33.0, 18, "vs", "nv", 42.0),
+                 ("rv2", "rhigh", 33.0, 6, "vss", "ev2", 58.0),
+                 ("rv", "rppd", 34.5, 20, "ev2", "ev", 64.3)]
 SEGMENT_PITCH = 0.8
 
 # Rows above the array
@@ -229,30 +232,18 @@ def build(out_folder):
         used = [name for name, _ in channels if (name, net) in d.spans]
         d.riser(net, -3.6 - 0.8 * index, used)
 
-    # VCP resistor, turned so that both ends face up
-    rc_x, rc_y = 38.0 + 2 * RC_SEGMENTS - 1.5, 31.6
+    # VCP resistor, turned so that both ends face up, its pSD 1.4 um from the
+    # ring's and its ends clear of the qvc and vs risers
+    rc_x, rc_y = 40.0, 31.6
     top.add(gdstk.Reference(resistor, (rc_x, rc_y), rotation=3.141592653589793))
     rc_ends = {"pc": rc_x - 0.25, "vdd": rc_x - 0.25 - 2 * (RC_SEGMENTS - 1)}
     for net, x in rc_ends.items():
         d.via(x, rc_y + 0.28, 1, 3)
         d.riser(net, x, ["C"], ends=[rc_y + 0.28])
 
-    # Delta-VBE leg NPNs below the array: QVA a diode on nv with its emitter
-    # on the ring, QVB with its base on QVA's strap
-    qx, qy = 3 * NPN_PITCH[0], inner[1] - ring - 4.6
-    qx2 = qx + NPN_PITCH[0]
-    for x in (qx, qx2):
-        top.add(gdstk.Reference(npn, (x, qy)))
-    d.rect(METAL1, qx + 0.9, qy + 1.01, qx + 1.5, qy + 1.25)
-    d.rect(METAL1, qx + 0.9, qy - 1.26, qx2 - 0.9, qy - 1.02)
-    d.rect(METAL1, qx + 1.2, qy - 1.26, qx + 1.5, qy + 1.25)
-    d.rect(METAL2, qx - 1.6, qy - 0.3, qx - 0.8, qy + 0.3)
-    d.square(VIA1, qx - 1.35, qy, VIA)
-    d.rect(METAL1, qx - 1.5, qy - 0.15, qx - 1.2, inner[1] - ring / 2)
-    d.stub("D", "nv", qx + 1.35, qy + 1.1, STUB)
-    d.stub("D", "qvc", qx2 + 0.5, qy + 1.1, STUB)
-    d.square(VIA2, qx2, qy, VIA)
-    d.riser("ev", qx2, ["D"], ends=[qy])
+    # Delta-VBE leg NPNs below the array
+    qy = inner[1] - ring - 4.6
+    leg_npns(d, npn, 3 * NPN_PITCH[0], qy, inner, ring, QVB_UNITS)
     d.stub("D", "vss", inner[2] + ring / 2, inner[1] - ring / 2, PAD)
     d.riser("vs", inner[2] + ring + 3.5, ["D", "A"])
 
