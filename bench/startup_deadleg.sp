@@ -10,9 +10,10 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=0
 * so every device they bias is off, with VREF near the rail and the kick on,
 * and the transient lets them go. Held at the leg alone, Newton found no
 * point at typ. The row runs at 125 C, where Newton finds this point at
-* every corner.
+* every corner. The supply has been up, so hold is held at VDD, released;
+* with hold free Newton failed at typ.
 .ic v(xfix.xbench.xcore.kickn)=0 v(xfix.xbench.xcore.vcp)={vdd} v(xfix.xbench.xcore.vbp)={vdd}
-+ v(vref)={vdd-0.9} v(xfix.xbench.xcore.xstartup.kick)={vdd}
++ v(vref)={vdd-0.9} v(xfix.xbench.xcore.xstartup.kick)={vdd} v(xfix.xbench.xcore.hold)={vdd}
 
 .control
 save v(vref) v(xfix.xbench.xcore.xstartup.kick) v(xfix.xbench.xcore.vcp) v(xfix.xbench.vdd)
