@@ -8,13 +8,15 @@ Vsupply sup 0 PWL(0 0 500u 3.6 1000u 0)
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
 .control
-* Without the 1 Tohm shunt, the 0.1 pA current tolerance and the 50 ns step
-* limit ngspice stopped at Q1 as HOLD let go or took over.
-option rshunt=1e12 abstol=1e-13
+* Without the 1 Tohm shunt and the 0.1 pA current tolerance ngspice stopped
+* at Q1 as HOLD let go or took over. With the power-ups' truncation
+* tolerance a 0.2 us step limit gives the levels of a 50 ns one within
+* 0.2 mV, in a quarter of the time.
+option rshunt=1e12 abstol=1e-13 trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xfix.xbench.vdd) v(xfix.xbench.xcore.hold)
-tran 0.5u 1000u 0 0.05u uic
+tran 0.5u 1000u 0 0.2u uic
 wrdata hold_sweep.txt v(xfix.xbench.vdd) v(vref) v(xfix.xbench.xcore.hold)
 
 * levels

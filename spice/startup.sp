@@ -28,8 +28,8 @@ XMK3 vdd kick kickn vss sg13_hv_nmos w=0.5u l=4u ng=1 $ as XMK2, starts the bias
 * hold is the hold detector's output in the Brokaw cell. XCH keeps it at VSS
 * while the supply rises, and a small sink from the reference keeps it there
 * once the reference runs, so HOLD stays on until the detector's own current
-* outruns both. Without XCH hold rose with the supply at 125 C and HOLD let
-* go near 1.3 V.
+* outruns both. Without the two hold rose with the supply to about 1 V in
+* the cold and HOLD let go early.
 XCH hold vss cap_cmim w=12u l=12u $ 0.2 pF; also slows HOLD's edges, without which ngspice stopped at Q1 as HOLD let go
 XMHN hold nr vss vss sg13_hv_nmos w=1u l=160u ng=1 $ about 6 nA at typ, present without the vs leg
 
