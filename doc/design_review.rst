@@ -166,10 +166,12 @@ README.
        node sets.
      - serious
      - Bias leg fed by XML1, a copy of Q1's current from the mirror's diode
-       side. The AC benches keep node sets (``bench/good_state.sp``) because
-       Newton from ngspice's own start failed at scattered corners; the
-       operating-point map shows one state with the kick released, so they
-       choose no state.
+       side. The AC benches kept node sets until the supply hold came in;
+       they now hold 49 nets at the end of a power-up through 1e15 H
+       (``bench/powered_state.sp``), since with HOLD live no node set or
+       option reached Newton's point at every corner. The operating-point
+       map shows one state with the kick released, so the powered state is
+       the good one.
      - own row brokaw_dc_return (at least 1000) at every corner on the
        extracted cell; planted fault leg_gate_on_y
    * - R17
@@ -214,8 +216,9 @@ README.
    * - R22
      - The AC benches found no operating point at 125 C and 3.0 V.
      - moderate
-     - R16, and Newton started from good-state node sets in the AC benches,
-       since ngspice's own start failed at scattered corners.
+     - R16, and the AC benches' operating point at the powered state, held
+       through 1e15 H, with which every AC bench solves at the three corners
+       and the six crossings.
      - the crossing table in the design notes
    * - R23
      - No bench stepped the supply.
@@ -267,34 +270,41 @@ README.
      - A supply threshold that falls with temperature cannot fit the hold's
        window.
      - serious
-     - Built and taken out. A detector comparing two copies of the vs leg's
-       current, one through an LV PMOS referred to kickb, released at 2.10
-       to 2.85 V with hysteresis and kept the peak at VREF's final value,
-       but with HOLD on Y no AC bench reached a Newton operating point.
-     - signoff/pending (supply_hold); the design notes, attempt 4
+     - HOLD on Y, released by a detector that compares a copy of a vs leg
+       unit through an LV PMOS referred to kickb against a sixth of another
+       copy, with a fivefold mirror gain once released. It lets go at 2.1 to
+       2.9 V with at least 0.28 V of hysteresis (the README gives the run).
+       With mismatch the release at ss_cold, -40 C spreads by 54 mV rms
+       about 2.85 V, and one of 30 schematic samples let go only at 3.03 V.
+     - own rows hold_release, hold_hysteresis and hold_early at every
+       corner, -40 and 125 C; startup_peak; signoff/pending
+       (hold_release_mismatch)
    * - R31
      - The kick follower cannot bring KICKB to its working level in the
        cold.
      - moderate
      - KICKB now comes from the vs leg, which runs without Q1, so the cold
-       peak no longer steps with KICKB. Without the hold the 10 us ramp
-       still peaks at 1.35 to 2.90 V because Y starts low.
-     - startup_peak (pending)
+       peak no longer steps with KICKB, and HOLD keeps Y high until the
+       core can take over. The 10 us ramp's peak is VREF's final value at
+       every corner and temperature end, and the 1 us, 1 ms and 3 ms ramps
+       stay within 3 mV of it at the six crossings.
+     - startup_peak at every corner, -40 and 125 C; the ramps in
+       ``make crossings``
    * - R32
      - A resistive detector divider is as large as the rest of the IP.
      - moderate
-     - The detector built for R30 used device drops and long-channel MOS
-       only; it was taken out with the hold.
-     - signoff/pending (supply_hold)
+     - The detector uses device drops and MOS only, and draws 0.20 uA at
+       typ (0.36 uA at ff_hot).
+     - iq bench, detector_ua
    * - R33
      - A detector whose released state is the default releases at 0 V when
        hot.
      - moderate
-     - In the detector built for R30 a capacitor and a sink from the
-       start-up reference held its output at VSS with every current zero;
-       a patch leaving out the capacitor was caught at 125 C. Taken out
-       with the hold.
-     - signoff/pending (supply_hold, hold_fault)
+     - A capacitor and a sink from the start-up reference hold the
+       detector's output at VSS with every current zero, so HOLD is on.
+       Without them hold rises to about 1 V under 2 V of supply in the
+       cold; when hot the detector's own NMOS leakage keeps it low.
+     - planted fault hold_pull_removed, caught by hold_early at -40 C
    * - R34
      - VREF's noise is not given.
      - moderate

@@ -7,16 +7,18 @@ FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a sen
    startup       brokaw_cell             v_to_i ── IDRAIN ─► output_mirror ──► IOUT
    (kicks ─► VBG, (Q1, Q2, mirror, MP10   (op-amp, MN,        (1:1 / 1:5,
     KICKB, KICKN,  ─► VREF, bias leg       R4 trim)            RNG level shift)
-    ◄ SENSE)       from Q1 ─► VBP, VCP,
-                   vs leg ─► KICKB)
-                    │  ▲
-                    ▼  │ E1, E2, VBG, VSNS
+    ◄ SENSE,       from Q1 ─► VBP, VCP,
+    HOLD's default vs leg ─► KICKB,
+    pull)          hold detector ─► HOLD,
+        ▲          HOLD holds Y at VDD)
+        └── HOLD ───┘  │  ▲
+                       ▼  │ E1, E2, VBG, VSNS
                brokaw_resistors (R1, trimmed R2 with HV switches, RA/RB)
 ```
 
 The Brokaw loop has no op-amp. Q1 (one npn13G2 unit) and Q2 (eight units) carry equal collector currents through a cascoded PMOS mirror, and Q2's collector node (Y) drives only the PMOS driver MP10, whose drain is VREF. The bases sit on the RA/RB tap (VBG), with VREF = VBG (1 + RA/RB) and a gain of 1.150 taken from the kit's VBE over temperature (`make tables`). The V-to-I converter forces VREF across R4, and the output mirror copies that current 1:1 or 1:5 into IOUT.
 
-The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD. The cascode gates (KICKB) sit a VGS above vs, which a delta-VBE leg of its own holds near VBG + 0.35 V at every temperature: QVA carries four times QVB's current through a 4:1 PMOS mirror, RV sets the current and RG adds a PTAT drop to QVA's VBE, with half of RV in rppd so that RG/RV falls with temperature and vs stays flat. Q1 and Q2 therefore keep their collector-base voltage between 0.2 and 0.6 V from -40 to 125 C, off the knee where the third revision ran them when hot. The leg takes no current from Q1, so c2 stays still while VREF moves and KICKB is at its level before the core runs. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current (XML1), so Y closes no second loop. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
+The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD. The cascode gates (KICKB) sit a VGS above vs, which a delta-VBE leg of its own holds near VBG + 0.3 V at every temperature: QVA (one unit) carries four times the current of QVB (eight units) through a 4:1 PMOS mirror, RV sets the current and RG adds a PTAT drop to QVA's VBE, with 360 of RV's 900 kohm in rppd so that RG/RV falls with temperature and vs stays flat. Q1 and Q2 therefore keep their collector-base voltage between 0.2 and 0.6 V from -40 to 125 C, off the knee where the third revision ran them when hot. The leg takes no current from Q1, so c2 stays still while VREF moves and KICKB is at its level before the core runs. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current (XML1), so Y closes no second loop. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. While the supply rises, HOLD, a small PMOS from VDD to Y, keeps MP10 off, so VREF cannot follow VDD before the core takes hold. Its detector lets go once VDD clears KICKB by an LV PMOS VSG with a copy of the vs leg's current to spare, with hysteresis, and a capacitor and a small sink in the start-up keep HOLD on while every current in the detector is zero. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
 
 ## Results
 
@@ -114,11 +116,12 @@ Every bench powers FULCRA through 10 ohm, drives the pins from `vdd_logic` throu
 | `trim` | R2 sweep, then R4 and RNG sweep, at 27 C, in one transient each; the codes, the trimmed figures and each range's reach |
 | `tc` | trim, then a power-up at 27 C with the supply stepped 3.3, 3.0 and 3.6 V and, at each level, DC sweeps from the held state up to 125 C and down to -40 C; fails if the trimmed VREF is more than 5 mV off or any point leaves the good state |
 | `ratio` | IOUT in both ranges at 12 temperatures, from a power-up at 27 C and DC sweeps from the held state in each range |
-| `psrr`, `loop`, `vtoi_loop` | AC around the good state, Newton started from node sets, and a run whose operating point needed ngspice's transient fallback fails; the loops are broken with Tian's probe at their pair in `fulcra_core`, the margin is taken at every 0 dB crossing, the loop bench prints the signed DC return ratio and c2's movement per volt of VREF, and the PSRR bench KICKB's movement per volt of VDD |
+| `psrr`, `loop`, `vtoi_loop` | AC at the powered state: a power-up from zero, then the operating point with 49 nets held at their last level through 1e15 H (`bench/powered_state.sp`); the figures print only from a settled good state, and a run whose operating point needed ngspice's transient fallback fails; the loops are broken with Tian's probe at their pair in `fulcra_core`, the margin is taken at every 0 dB crossing, the loop bench prints the signed DC return ratio and c2's movement per volt of VREF, and the PSRR bench KICKB's movement per volt of VDD |
 | `startup` | `uic` power-up with a 10 us ramp, settling against the run's own settled end state, and VREF's peak |
 | `startup_hold` | power-up from a 2 ms ramp, and from all-zero nodes with the supply at full |
 | `startup_deadleg` | start from an operating point with the bias leg dead, VCP at VDD and the kick on |
+| `hold_sweep` | VDD swept from 0 to 3.6 V and back over 1 ms at both temperature ends; HOLD's release and take-over levels, its gate while VDD is under 2 V, and VREF's peak |
 | `line` | VDD stepped 3.0 to 3.6 V and back with 1 us edges; recovery to 1 mV and the excursion |
 | `opmap` | the Brokaw loop open at its pair, VREF on a replica of the divider, from all-zero nodes, the loop input swept up and down; counts the equilibria with the kick released |
-| `iq` | supply current less IOUT from a transient, and the start-up's own current asleep |
+| `iq` | supply current less IOUT from a transient, the start-up's own current asleep and the hold detector's, from its own supply pin |
 | `model` | block benches, the model's fit, OpenVAF, the model in ngspice and the transistors at the trimmed R2 code over -40 to 125 C; the largest VREF difference |

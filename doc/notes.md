@@ -153,6 +153,32 @@ Figures here are from `signoff sim ... --schematic` at one corner, run by hand o
 
 **Operating-point check on an empty log.** The PSRR bench's post script passed a run whose log held no analysis at all, since it only looked for the transient fallback. It now also fails a log with no finished analysis.
 
+## Fifth revision: supply hold in, AC operating point at the powered state
+
+Figures here are from `signoff sim signoff/fulcra.toml BENCH --corner CORNER --schematic`, run by hand on 2026-12-26, unless an entry names the sign-off run.
+
+**Newton with HOLD live.** With the detector's output on HOLD's gate, Newton, gmin stepping and source stepping failed at every corner again, while the same deck solved with HOLD's gate tied to VDD. The detector's hysteresis folds every continuation path: source stepping meets the release as a jump, and gmin stepping starts with hold pulled to VSS, HOLD on and the core held, so when the detector lets go the whole core jumps from held to running. A first fix tied hold to VDD through a switch for the operating point and AC, and a transient from that point with the switch open checked that the state stood. It worked at typ and ss_cold, and a patch with the detector's chain dead showed the check's use: tied, its AC figures looked normal (61.5 dB), untied, hold fell and VREF dropped by 0.58 V. At ff_hot it still needed gmin 1e-10 or a 1 Tohm shunt, and after RG changed from 660 to 600 um the same settings failed at ff_hot in all three AC benches.
+
+**AC operating point at the powered state.** The AC benches now power FULCRA up from zero as the start-up bench does, then hold 49 nets (every net between the blocks and the named nets inside the cell, the start-up, the V-to-I converter and the mirror) at their last level through 1e15 H each, a short for the operating point and open for AC (`bench/powered_state.sp`). Newton then converges at every corner and at all six crossings with ngspice's default options, and the benches print their figures only if VREF is in its window and within 50 uV of its level 40 us earlier, the kick released and hold within 0.1 V of VDD. Where Newton also found the point by itself the two agree: PSRR at 10 kHz 62.18 against 62.23 dB at typ and 58.97 against 59.02 dB at ss_cold, phase margin within 0.01 degree, V-to-I DC return equal. The Brokaw loop's DC return ratio, 1.6e5 to 6e5 there, moves by up to 10% with gmin, and 1e18 H instead of 1e15 H changed nothing.
+
+**ngspice's transient operating point.** `optran` with a 100 us supply ramp reached the right node voltages (VREF within 0.02 uV of a power-up), but PSRR from it read 49.7 dB with one step setting and 64.1 dB with another at typ, against 61.7 dB from Newton, with every node voltage the same to 1e-8 V but one floating start-up node. A supply ramp by PWL in the fallback left the supply at 0 V. The benches therefore still refuse an operating point from the fallback.
+
+**Detector current.** The detector of the fourth revision drew 0.67 uA against its 0.2 uA, most of it in the fivefold mirror into hold. Scaled to a quarter, it released at 2.97 to 2.99 V at ss_cold, -40 C and did not take over on the way down at 125 C, where hold followed VDD down to 0.3 V; scaled to a half, it released at 2.94 V. The kept version copies a whole leg unit, runs the mirror into hold at an eighth of the chain (XMHO) and gains it back eightfold in XMHQ, 0.20 uA at typ and ss_cold 0.12 uA, ff_hot 0.36 uA. A first version set the mirror ratios by length (XMHO at 0.5u/32u against XMHD's 1u/4u), which moved the ratios and raised the release to 3.17 to 3.27 V at ss_cold; the ratios are now by width.
+
+**Release window.** With RG at 660 um the release was 2.19 to 2.96 V. A wider LV PMOS margin device (XMHK) at the same length raised the cold release, a shorter one lowered both ends but put ff_hot, 125 C under 2.0 V, where the early row fails, and the sink's share (a quarter to an eighth) moved it by 30 mV. RG at 594 um, 18 units of RV2's 33 um, lowers vs and with it the release to 2.11 to 2.87 V, and Q1's and Q2's VCB to 0.235 V at ff_hot, -40 C.
+
+**No release with mismatch.** In the first whole sign-off run with the hold, sample 10 of the ratio bench at ss_cold never started: HOLD stayed on, the kick stayed on and KICKB sat at 2.74 V against 2.44 V in the nominal run, so the chain's LV PMOS had 0.26 V of VSG at 3.0 V. The leg ran 29% above its nominal current. A hold sweep of 30 mismatch samples at ss_cold, -40 C gave a release of 2.85 V mean and 73 mV rms, up to 2.99 V. With mismatch on one device kind at a time, the NPNs alone gave 87 mV rms, because RG's drop was 18 delta-VBEs of a one-unit pair, the MOS alone 38 mV and the resistors 5 mV. QVB is now eight units (VT ln 32, seven delta-VBEs in RG), and the NPNs alone give 15 mV. What remains comes from the detector's own mirrors, which run at nanoamps in weak inversion (52 mV rms with them alone). Quadrupling the leg mirror and MN5 changed nothing. The detector's mirrors at 16 times their area and the same W/L slowed the detector at nanoamps so much that the 1 ms sweep released at 3.5 V at ss_cold and the start-up took 169 us, and the spread was still 42 mV, so they were not kept. With eight QVB units the 30 samples gave 2.85 V mean and 54 mV rms, one at 3.03 V, above the 3.0 V supply, where FULCRA would stay held. This stays on the pending list.
+
+**Operating-point map at 3.0 V.** With the hold released close to 3.0 V at ss_cold, -40 C, the map's start stopped at Q1 with "timestep too small" as HOLD let go. The power-ups' options (0.1 pA current tolerance, truncation tolerance 1) cured it.
+
+**Dead-leg start.** The dead-leg start solves an operating point with the leg's nodes held. With hold free, Newton found none at typ once QVB was eight units. The supply has been up in that case, so hold is now held at VDD too, as released.
+
+**Default-pull fault.** With only XCH left out, hold rose to 0.53 to 0.56 V under 2 V of supply at -40 C at typ and ss_cold, over the early row's 0.5 V, and stayed under 0.02 V at 125 C. The planted fault now leaves out XCH and XMHN, the whole default pull, and hold rises to 0.93 to 1.03 V at -40 C, where the early and hysteresis rows catch it. When hot the detector's own NMOS leakage keeps hold low with no default pull at all, so no 125 C row can catch it.
+
+**CPU time.** The hold, eight QVB units and the powered-state starts raised the `fulcra` sign-off to 134 CPU-minutes on 8 cores (8039 s user), most of it in the TC bench, whose R2 sweep took 47 s a run against about 20 before. KLU instead of ngspice's default solver took a trim run at typ from 110 to 81 s with the same figures, and every other bench at the three corners gave the same figures too, but the Brokaw loop's DC return ratio (4 to 14% higher, 1.7e5 to 6.8e5 at typ and ss_cold). The hold sweep runs at a 0.2 us step limit with the power-ups' truncation tolerance, whose levels agree with the 50 ns ones within 0.2 mV.
+
+**VREF on the way down.** On the hold sweep's way down at typ, 125 C, VREF rises to about 1.35 V near 1.4 V of supply, as the core loses its headroom before HOLD takes over. No row covers the way down.
+
 ## Model
 
 The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
@@ -170,6 +196,19 @@ The model bench fits the Verilog-A model from block benches at the sign-off's co
 The switch gate current and leakage are the circuit's, and the transistors' rows include them. The mirror's gate current raises VREF at hot by about 0.6 mV at ff_hot, which is part of the vref_tc figure there.
 
 ## Crossing runs
+
+With the supply hold, eight QVB units and the AC benches' powered-state start, `brokaw_cell` and `brokaw_resistors` extracted, `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-26 at commit ce70af8, every bench of `make crossings` at the six crossings. Every run solved and every row met its limit. The trim runs at 27 C whatever the corner's temperature.
+
+| Corner | VREF, VCB | trim error, R2 reach above, below | R4 reach above, below | loop margin, DC return | V-to-I margin | PSRR 10 kHz, KICKB per V | settle | line recovery, excursion | peak 1 us, 10 us, 1 ms, 3 ms |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.1918 V, 0.278 V | 0.04 mV, 117.8, 126.5 mV | 6.2, 22.1% | 91.9 deg, 6.4e5 | 89.1 deg | 55.6 dB, 26 mV | 34.0 us | 7.0 us, 150 mV | 1.192, 1.192, 1.192, 1.192 V |
+| ss, 3.0 V, 125 C, wcs | 1.1875 V, 0.386 V | 0.59 mV, 117.8, 125.7 mV | 6.2, 22.1% | 91.8 deg, 17160 | 89.4 deg | 56.1 dB, 21 mV | 22.9 us | 6.6 us, 107 mV | 1.188, 1.188, 1.188, 1.188 V |
+| ff, 3.0 V, 125 C, bcs | 1.1738 V, 0.293 V | 2.29 mV, 107.6, 136.3 mV | 29.4, 5.1% | 90.3 deg, 2508 | 88.0 deg | 62.8 dB, 12 mV | 17.6 us | 4.6 us, 60 mV | 1.174, 1.174, 1.175, 1.174 V |
+| ff, 3.6 V, -40 C, bcs | 1.1839 V, 0.234 V | 2.59 mV, 107.6, 136.8 mV | 29.4, 5.1% | 90.0 deg, 1.8e5 | 87.5 deg | 62.3 dB, 16 mV | 20.1 us | 4.8 us, 82 mV | 1.184, 1.184, 1.184, 1.184 V |
+| ss, 3.0 V, -40 C, bcs | 1.1842 V, 0.225 V | 1.88 mV, 107.5, 135.6 mV | 29.5, 5.0% | 90.7 deg, 1.4e5 | 86.3 deg | 61.7 dB, 16 mV | 27.8 us | 4.8 us, 81 mV | 1.184, 1.184, 1.184, 1.184 V |
+| ff, 3.6 V, 125 C, wcs | 1.1871 V, 0.397 V | 0.18 mV, 117.9, 126.7 mV | 6.1, 22.1% | 91.4 deg, 3280 | 90.4 deg | 57.4 dB, 19 mV | 18.7 us | 6.5 us, 107 mV | 1.187, 1.187, 1.190, 1.188 V |
+
+The earlier crossing runs of this page follow.
 
 With the final circuit (vs leg mirror at 2/5 um, no hold), `brokaw_cell` and `brokaw_resistors` extracted, `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-26 at commit 6b6b365, the function, loop and PSRR benches at the six crossings. "fallback" means ngspice reached the operating point only by its transient fallback, which the benches now refuse, so no figure was taken; at ff, 3.0 V, 125 C the PSRR bench's fallback itself stopped at "timestep too small". The other crossing benches were not rerun in this revision.
 
