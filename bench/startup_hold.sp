@@ -8,6 +8,10 @@
 Vsupply sup 0 PWL(0 0 {2m*slow+1n} {vdd})
 Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 
+* KLU, the sign-off's solver, took three times as long on the 2 ms ramp,
+* with the same figures.
+.option sparse
+
 .control
 * The slow ramp stops with "timestep too small" at Q1 near 1.5 V of supply
 * without a 1 Tohm shunt on every node and a 0.2 us step limit.
