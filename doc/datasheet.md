@@ -2,7 +2,7 @@
 
 FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a 1.200 V reference (VREF) and a sourced bias current (IOUT) of 2 uA or 10 uA, selected by RNG, from a 3.0 to 3.6 V supply at -40 to 125 C. The trim and range pins take 1.2 V logic, and there is no logic inside.
 
-This datasheet was written on 2026-12-26 at commit db24fb2 by `python3 -m fulcra.datasheet`. Its curves come from the benches of `bench/datasheet.toml`, run at that commit, and its electrical tables from a finished `signoff run signoff/fulcra.toml` with the verdict SIGNOFF OPEN. The sign-off run's inputs differ from this commit in `spice/brokaw_cell.sp`, so the tables and the curves may come from different versions of these files.
+This datasheet was written on 2026-12-26 at commit 443c0a8 by `python3 -m fulcra.datasheet`. Its curves come from the benches of `bench/datasheet.toml`, run at that commit, and its electrical tables from a finished `signoff run signoff/fulcra.toml` with the verdict SIGNOFF PASS, whose inputs match this commit.
 
 ## Pins
 
@@ -26,19 +26,19 @@ Every row is judged at the three corners: typ (tt, 3.3 V, 27 C), ss_cold (ss wit
 |---|---|---|---|---|---|---|---|
 | `function_typical` | VREF of the whole circuit after power-up, trim codes at mid-scale (transistors) | at least 1.176 and at most 1.224 | 1.1852 | 1.1852 | typ | V | met on the schematic |
 | `function_corners` | VREF after trim at 27 C, distance from 1.200 V (transistors) | at most 5 | 1.44 | 2.59 | ff_hot temp=27 | mV | met on the schematic |
-| `vref_tc` | VREF box-method TC from -40 to 125 C after trim (extracted core) | at most 60 | 11.263 | 11.263 | typ | ppm/C | met on the schematic |
-| `vref_spread` | VREF distance from its trimmed 27 C value over 3.0 to 3.6 V and -40 to 125 C, with mismatch, after trim (schematic) | at most 18 | 2.065 (median) | 4.83 | typ sample 18 | mV | met on the schematic |
-| `vref_tc_mismatch` | VREF box-method TC after trim, with mismatch | at most 60 | 10.53 (median) | 25.202 | typ sample 18 | ppm/C | met on the schematic (stretch) |
-| `psrr` | VREF supply rejection at 10 kHz (extracted core) | at least 40 | 67.204 | 63.037 | ss_cold | dB | met on the schematic |
-| `psrr_stretch` | VREF supply rejection at 10 kHz | at least 55 | 67.204 | 63.037 | ss_cold | dB | met on the schematic (stretch) |
+| `vref_tc` | VREF box-method TC from -40 to 125 C after trim (extracted core) | at most 60 | 11.076 | 11.076 | typ | ppm/C | met on the schematic |
+| `vref_spread` | VREF distance from its trimmed 27 C value over 3.0 to 3.6 V and -40 to 125 C, with mismatch, after trim (schematic) | at most 18 | 2.271 (median) | 3.4768 | typ sample 1 | mV | met on the schematic |
+| `vref_tc_mismatch` | VREF box-method TC after trim, with mismatch | at most 60 | 13.268 (median) | 22.022 | typ sample 22 | ppm/C | met on the schematic (stretch) |
+| `psrr` | VREF supply rejection at 10 kHz (extracted core) | at least 40 | 59.3 | 55.185 | ss_cold | dB | met on the schematic |
+| `psrr_stretch` | VREF supply rejection at 10 kHz | at least 55 | 59.3 | 55.185 | ss_cold | dB | met on the schematic (stretch) |
 | `iout_low` | IOUT distance from 2 uA with RNG low, after trim at 27 C (transistors) | at most 3 | 0.0475 | 0.986 | ss_cold temp=27 | % | met on the schematic |
-| `iout_high` | IOUT distance from 10 uA with RNG high, after trim at 27 C (transistors) | at most 3 | 0.0479 | 0.9864 | ss_cold temp=27 | % | met on the schematic |
-| `iout_ratio` | High-to-low IOUT ratio, distance from 5.00 over -40 to 125 C, with mismatch (transistors) | at most 2 | 0.22801 (median) | 0.48902 | ss_cold sample 6 | % | met on the schematic |
-| `startup` | VREF settled to 1% after a 10 us supply ramp from 0 V (transistors) | at most 500 | 8.933 to 10.376 | 12.089 | ss_cold temp=-40 | us | met on the schematic |
-| `brokaw_stability` | Phase margin of the Brokaw loop with the VREF load (transistors) | at least 45 | 72.973 | 71.447 | ff_hot | deg | met on the schematic |
-| `vtoi_stability` | Phase margin of the V-to-I loop (transistors) | at least 45 | 89.022 | 88.116 | ff_hot | deg | met on the schematic |
-| `iq` | Supply current less IOUT, at 3.3 V and 27 C, taken from a transient | at most 20 | 14.369 | 14.369 | typ | uA | met on the schematic |
-| `model_agreement` | Largest VREF difference over -40 to 125 C between the Verilog-A model and the transistors, at the trimmed code | at most 2 | 0.09 | 0.13 | ff_hot | mV | met on the schematic |
+| `iout_high` | IOUT distance from 10 uA with RNG high, after trim at 27 C (transistors) | at most 3 | 0.048 | 0.9866 | ss_cold temp=27 | % | met on the schematic |
+| `iout_ratio` | High-to-low IOUT ratio, distance from 5.00 over -40 to 125 C, with mismatch (transistors) | at most 2 | 0.12475 (median) | 0.6196 | ss_cold sample 9 | % | met on the schematic |
+| `startup` | VREF settled to 1% after a 10 us supply ramp from 0 V (transistors) | at most 500 | 19.237 to 28.241 | 43.483 | ss_cold temp=-40 | us | met on the schematic |
+| `brokaw_stability` | Phase margin of the Brokaw loop with the VREF load (transistors) | at least 45 | 90.991 | 90.249 | ff_hot | deg | met on the schematic |
+| `vtoi_stability` | Phase margin of the V-to-I loop (transistors) | at least 45 | 89.024 | 88.117 | ff_hot | deg | met on the schematic |
+| `iq` | Supply current less IOUT, at 3.3 V and 27 C, taken from a transient | at most 20 | 13.979 | 13.979 | typ | uA | met on the schematic |
+| `model_agreement` | Largest VREF difference over -40 to 125 C between the Verilog-A model and the transistors, at the trimmed code | at most 2 | 0.12 | 0.14 | ff_hot | mV | met on the schematic |
 
 ### Design rows
 
@@ -47,18 +47,25 @@ These rows are the project's own, and guard the trim reach, the start-up and the
 | Row | Parameter | Limit | Typical | Worst | Where | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | `r2_reach_above` | VREF at R2 code 0 above 1.200 V at 27 C: four sigma of the untrimmed spread less its mean shift, plus one step | at least 105.5 | 111.49 | 107.62 | ff_hot temp=27 | mV | met on the schematic |
-| `r2_reach_below` | VREF at R2 code 31 below 1.200 V at 27 C: four sigma of the untrimmed spread plus its mean shift, plus one step | at least 123.1 | 132.64 | 125.68 | ss_cold temp=27 | mV | met on the schematic |
+| `r2_reach_below` | VREF at R2 code 31 below 1.200 V at 27 C: four sigma of the untrimmed spread plus its mean shift, plus one step | at least 123.1 | 132.64 | 125.69 | ss_cold temp=27 | mV | met on the schematic |
 | `r4_reach_above` | IOUT at R4 code 15 above 2 uA at 27 C: half the 4.6% mismatch span plus one step | at least 4.4 | 16.897 | 6.194 | ss_cold temp=27 | % | met on the schematic |
 | `r4_reach_below` | IOUT at R4 code 0 below 2 uA at 27 C: half the 4.6% mismatch span plus one step | at least 4.4 | 14.267 | 5.082 | ff_hot temp=27 | % | met on the schematic |
-| `startup_slow` | VREF at the end of a 2 ms supply ramp from 0 V, mid-codes (transistors) | at least 1.1 and at most 1.3 | 1.1787 to 1.187 | 1.1736 | ff_hot temp=125 | V | met on the schematic |
-| `startup_slow_kick` | start-up kick at the end of the 2 ms ramp, released | at most 0.01 | 1.6604e-11 to 1.6659e-07 | 3.9283e-07 | ff_hot temp=125 | V | met on the schematic |
-| `startup_held` | VREF 300 us after a start from all-zero nodes with the supply at full (transistors) | at least 1.1 and at most 1.3 | 1.1787 to 1.187 | 1.1736 | ff_hot temp=125 | V | met on the schematic |
-| `startup_held_kick` | start-up kick 300 us after the held-zero start, released | at most 0.01 | -1.9526e-10 to 1.6658e-07 | 3.9281e-07 | ff_hot temp=125 | V | met on the schematic |
-| `startup_deadleg` | VREF 300 us after a start from the dead bias leg at full supply, mid-codes (transistors) | at least 1.1 and at most 1.3 | 1.1787 | 1.1736 | ff_hot temp=125 | V | met on the schematic |
-| `startup_deadleg_kick` | start-up kick 300 us after the dead-leg start, released | at most 0.01 | 1.6658e-07 | 3.9281e-07 | ff_hot temp=125 | V | met on the schematic |
-| `startup_peak` | VREF's largest value during and after the 10 us supply ramp from 0 V (transistors) | at most 1.32 | 1.6069 to 1.6619 | 1.9581 | ff_hot temp=125 | V | missed on the schematic |
-| `brokaw_dc_return` | Brokaw loop's signed return ratio at 0.01 Hz, real part (transistors) | at least 1000 | 1.42e+05 | 2412 | ff_hot |  | met on the schematic |
-| `line_recovery` | VREF back within 1 mV of its final value after a 1 us supply step from 3.0 to 3.6 V or back, the longer of the two (transistors) | at most 50 | 1.572 | 2.16 | ff_hot | us | met on the schematic |
+| `startup_slow` | VREF at the end of a 2 ms supply ramp from 0 V, mid-codes (transistors) | at least 1.1 and at most 1.3 | 1.1786 to 1.187 | 1.1735 | ff_hot temp=125 | V | met on the schematic |
+| `startup_slow_kick` | start-up kick at the end of the 2 ms ramp, released | at most 0.01 | -7.8095e-11 to 1.6659e-07 | 3.9283e-07 | ff_hot temp=125 | V | met on the schematic |
+| `startup_held` | VREF 300 us after a start from all-zero nodes with the supply at full (transistors) | at least 1.1 and at most 1.3 | 1.1786 to 1.187 | 1.1735 | ff_hot temp=125 | V | met on the schematic |
+| `startup_held_kick` | start-up kick 300 us after the held-zero start, released | at most 0.01 | -1.9887e-10 to 1.6658e-07 | 3.9282e-07 | ff_hot temp=125 | V | met on the schematic |
+| `startup_deadleg` | VREF 300 us after a start from the dead bias leg at full supply, mid-codes (transistors) | at least 1.1 and at most 1.3 | 1.1786 | 1.1735 | ff_hot temp=125 | V | met on the schematic |
+| `startup_deadleg_kick` | start-up kick 300 us after the dead-leg start, released | at most 0.01 | 1.6658e-07 | 3.9282e-07 | ff_hot temp=125 | V | met on the schematic |
+| `startup_deadleg_start_kick` | start-up kick at the start of the dead-leg run, on, so the run starts from the dead leg | at least 2.5 | 3.3 | 3 | ss_cold temp=125 | V | met on the schematic |
+| `startup_deadleg_start_vcp` | distance of VCP from VDD at the start of the dead-leg run, near zero, so the leg's cascodes start off | at most 0.05 | 0.002501 | 0.003086 | ff_hot temp=125 | V | met on the schematic |
+| `startup_peak` | VREF's largest value during and after the 10 us supply ramp from 0 V (transistors) | at most 1.32 | 1.1786 to 1.187 | 1.192 | ss_cold temp=-40 | V | met on the schematic |
+| `npn_vcb_low` | smaller of Q1's and Q2's collector-base voltage after power-up, mid-codes (transistors) | at least 0.2 | 0.25808 to 0.35396 | 0.23384 | ff_hot temp=-40 | V | met on the schematic |
+| `npn_vcb_high` | larger of Q1's and Q2's collector-base voltage after power-up, mid-codes (transistors) | at most 0.6 | 0.25965 to 0.3545 | 0.38681 | ss_cold temp=125 | V | met on the schematic |
+| `hold_release` | supply at which HOLD lets go on a 1 ms sweep from 0 to 3.6 V (transistors) | at most 2.9 | 2.4885 to 2.691 | 2.8383 | ss_cold temp=-40 | V | met on the schematic |
+| `hold_hysteresis` | release level less the level at which HOLD takes over again on the sweep back down (transistors) | at least 0.1 | 0.34866 to 0.88172 | 0.2832 | ff_hot temp=-40 | V | met on the schematic |
+| `hold_early` | highest level of HOLD's gate while the supply rises from 1.2 to 2.0 V, where HOLD must be on (transistors) | at most 0.5 | 0.012626 to 0.10423 | 0.10581 | ff_hot temp=-40 | V | met on the schematic |
+| `brokaw_dc_return` | Brokaw loop's signed return ratio at 0.01 Hz, real part (transistors) | at least 1000 | 1.42e+05 | 2493 | ff_hot |  | met on the schematic |
+| `line_recovery` | VREF back within 1 mV of its final value after a 1 us supply step from 3.0 to 3.6 V or back, the longer of the two (transistors) | at most 50 | 5.655 | 7.037 | ss_cold | us | met on the schematic |
 | `opmap_released` | equilibria of the open-loop map with the start-up kick released, most in either direction of the sweep (transistors) | at most 1 | 1 | 1 | typ temp=-40 vdd=3.0 |  | met on the schematic |
 | `opmap_good` | equilibria of the open-loop map with the start-up kick released, least in either direction of the sweep (transistors) | at least 1 | 1 | 1 | typ temp=-40 vdd=3.0 |  | met on the schematic |
 
@@ -74,25 +81,25 @@ VREF after trim at 27 C, from -40 to 125 C at each corner's supply, at typ, ss_c
 
 ![VREF with mismatch](datasheet/vref_mismatch.png)
 
-VREF spread over 3.0 to 3.6 V and -40 to 125 C (left) and box TC (right) of the 30 mismatch samples at typ, after trim. The largest spread is 4.83 mV at sample 18 and the largest TC is 25.202 ppm/C at sample 18. Transistor simulation, listed by the sign-off as on the schematic. Sign-off rows `vref_spread` and `vref_tc_mismatch`.
+VREF spread over 3.0 to 3.6 V and -40 to 125 C (left) and box TC (right) of the 30 mismatch samples at typ, after trim. The largest spread is 3.4768 mV at sample 1 and the largest TC is 22.022 ppm/C at sample 22. Transistor simulation, listed by the sign-off as on the schematic. Sign-off rows `vref_spread` and `vref_tc_mismatch`.
 
 ### PSRR over frequency
 
 ![PSRR over frequency](datasheet/psrr.png)
 
-Supply rejection from VDD to VREF at typ, ss_cold and ff_hot, mid-codes, with the 10 kHz point marked. The least rejection at any frequency from 10 Hz to 10 MHz is 14.7 dB. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `psrr` of `bench/datasheet.toml`.
+Supply rejection from VDD to VREF at typ, ss_cold and ff_hot, mid-codes, with the 10 kHz point marked. The least rejection at any frequency from 10 Hz to 10 MHz is 1.7 dB. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `psrr` of `bench/datasheet.toml`.
 
 ### Line step
 
 ![Line step](datasheet/line.png)
 
-VREF while VDD steps from 3.0 to 3.6 V (left) and back (right) with 1 us edges, mid-codes, at typ, ss_cold and ff_hot, as its change from the level it held at the start of the edge. VREF is back within 1 mV of its final value at most 2.2 us after the start of an edge (ff_hot), and moves by at most 4.6 mV (ss_cold). Its settled levels at 3.0 and 3.6 V differ by at most 2 uV. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `line` of `bench/datasheet.toml`.
+VREF while VDD steps from 3.0 to 3.6 V (left) and back (right) with 1 us edges, mid-codes, at typ, ss_cold and ff_hot, as its change from the level it held at the start of the edge. VREF is back within 1 mV of its final value at most 7.0 us after the start of an edge (ss_cold), and moves by at most 150.1 mV (ss_cold). Its settled levels at 3.0 and 3.6 V differ by at most 7 uV. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `line` of `bench/datasheet.toml`.
 
 ### Start-up
 
 ![Start-up](datasheet/startup.png)
 
-VREF and the start-up kick during and after a 10 us supply ramp from 0 V, mid-codes, at typ, ss_cold and ff_hot at -40 C (solid) and 125 C (dashed). VREF peaks at 1.96 V during the ramp, and the slowest case settles to 1% in 12.1 us (ss_cold, -40 C). Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `startup` of `bench/datasheet.toml`.
+VREF and the start-up kick during and after a 10 us supply ramp from 0 V, mid-codes, at typ, ss_cold and ff_hot at -40 C (solid) and 125 C (dashed). VREF peaks at 1.19 V during the ramp, and the slowest case settles to 1% in 43.5 us (ss_cold, -40 C). Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `startup` of `bench/datasheet.toml`.
 
 ### Power-up ramps
 
@@ -102,9 +109,24 @@ VREF during and after a supply ramp from 0 V to the corner's supply in 1 us (sol
 
 | Corner | Peak, 1 us ramp (V) | Peak, 10 us ramp (V) |
 |---|---|---|
-| typ | 1.492 | 1.481 |
-| ss_cold | 1.801 | 1.682 |
-| ff_hot | 1.404 | 1.958 |
+| typ | 1.185 | 1.185 |
+| ss_cold | 1.192 | 1.192 |
+| ff_hot | 1.174 | 1.174 |
+
+### Power-up hold
+
+![Power-up hold](datasheet/hold_sweep.png)
+
+VREF (top) and hold, the hold detector's output (bottom, VDD dotted), while VDD sweeps from 0 to 3.6 V in 0.5 ms and back to 0 V in 0.5 ms, mid-codes, at the process and passives of typ, ss_cold and ff_hot, each at -40 C (solid) and 125 C (dashed). hold follows VDD once HOLD lets go. The table gives the supply at which hold crosses half of VDD on the way up (release) and on the way down (take-over), and VREF's highest level on the way up. HOLD lets go between 2.19 and 2.84 V and takes over again between 1.34 and 2.41 V. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `hold_sweep` of `bench/datasheet.toml`.
+
+| Corner | Temperature (C) | Release (V) | Take-over (V) | VREF peak, rising (V) |
+|---|---|---|---|---|
+| typ | -40 | 2.691 | 2.342 | 1.187 |
+| typ | 125 | 2.488 | 1.607 | 1.179 |
+| ss_cold | -40 | 2.838 | 2.413 | 1.192 |
+| ss_cold | 125 | 2.666 | 2.028 | 1.188 |
+| ff_hot | -40 | 2.535 | 2.252 | 1.184 |
+| ff_hot | 125 | 2.191 | 1.339 | 1.177 |
 
 ### IOUT over temperature
 
@@ -116,7 +138,7 @@ IOUT in both ranges after trim at 27 C, from -40 to 125 C, at typ, ss_cold and f
 
 ![Brokaw loop gain](datasheet/loop.png)
 
-Loop gain and phase of the Brokaw loop, broken with Tian's probe at the VREF/VSNS pair, mid-codes, at typ, ss_cold and ff_hot. The phase margin is 73.0 deg at 177 kHz (typ), 74.1 deg at 147 kHz (ss_cold) and 71.4 deg at 227 kHz (ff_hot). The phase is unwrapped from 0.01 Hz, and the return ratio there is positive at typ, positive at ss_cold and positive at ff_hot. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `loop` of `bench/datasheet.toml`.
+Loop gain and phase of the Brokaw loop, broken with Tian's probe at the VREF/VSNS pair, mid-codes, at typ, ss_cold and ff_hot. The phase margin is 91.0 deg at 175 kHz (typ), 92.0 deg at 146 kHz (ss_cold) and 90.2 deg at 222 kHz (ff_hot). The phase is unwrapped from 0.01 Hz, and the return ratio there is positive at typ, positive at ss_cold and positive at ff_hot. Transistor simulation, brokaw_cell and brokaw_resistors from the extracted layout and output_mirror, startup and v_to_i from the schematic. Bench `loop` of `bench/datasheet.toml`.
 
 ### Layout
 
@@ -130,7 +152,7 @@ The blocks brokaw_cell and brokaw_resistors are drawn and simulated extracted in
 
 ### Trim
 
-The benches trim at 27 C at each corner's supply. Set RNG low and step the R2 code from 0 to 31, which moves VREF down by about 7.87 mV a step at typ, and keep the code that brings VREF nearest 1.200 V. With that R2 code, step the R4 code from 0 to 15 in both ranges, which moves IOUT up by about 2.08% a step, and keep the code whose larger error of the two ranges is the smaller.
+The benches trim at 27 C at each corner's supply. Set RNG low and step the R2 code from 0 to 31, which moves VREF down by about 7.88 mV a step at typ, and keep the code that brings VREF nearest 1.200 V. With that R2 code, step the R4 code from 0 to 15 in both ranges, which moves IOUT up by about 2.08% a step, and keep the code whose larger error of the two ranges is the smaller.
 
 `make trim CORNER=typ` (or `ss_cold`, `ff_hot`) runs this search in simulation at one corner and prints both codes with the trimmed VREF and IOUT. The datasheet benches found these codes:
 
@@ -152,6 +174,6 @@ The benches draw no DC current from VREF, so a resistive load on VREF is not cha
 
 ![Model against the transistors](datasheet/model.png)
 
-VREF of the Verilog-A model (dashed) and of the transistors (solid) at the trimmed R2 code, from -40 to 125 C, at typ, ss_cold and ff_hot, each model fitted at its own corner. The largest difference is 0.09 mV (typ), 0.07 mV (ss_cold) and 0.13 mV (ff_hot). Model simulated in ngspice, transistors with brokaw_cell and brokaw_resistors from the extracted layout. Sign-off bench `model`.
+VREF of the Verilog-A model (dashed) and of the transistors (solid) at the trimmed R2 code, from -40 to 125 C, at typ, ss_cold and ff_hot, each model fitted at its own corner. The largest difference is 0.12 mV (typ), 0.08 mV (ss_cold) and 0.14 mV (ff_hot). Model simulated in ngspice, transistors with brokaw_cell and brokaw_resistors from the extracted layout. Sign-off bench `model`.
 
 `make yield` runs 10,000 mismatch-like draws of the model through the trim search; its record is in [yield.md](yield.md).

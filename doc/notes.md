@@ -177,6 +177,8 @@ Figures here are from `signoff sim signoff/fulcra.toml BENCH --corner CORNER --s
 
 **CPU time.** The hold, eight QVB units and the powered-state starts raised the `fulcra` sign-off to 134 CPU-minutes on 8 cores (8039 s user), most of it in the TC bench, whose R2 sweep took 47 s a run against about 20 before. KLU instead of ngspice's default solver took a trim run at typ from 110 to 81 s with the same figures, and every other bench at the three corners gave the same figures too, but the Brokaw loop's DC return ratio (4 to 14% higher, 1.7e5 to 6.8e5 at typ and ss_cold). The hold sweep runs at a 0.2 us step limit with the power-ups' truncation tolerance, whose levels agree with the 50 ns ones within 0.2 mV. The clean-clone `.ci/run` at b4a571e then took 114 CPU-minutes (6774 s user and 82 s system), the supply-hold start bench alone 17 of them: KLU took 256 CPU-seconds for its two runs at typ where the default solver takes 77, with the same figures, so that bench sets `.option sparse`, and so does its planted kick fault's rerun. The clean-clone run at c43a31b then took 116 CPU-minutes (6851 s user and 93 s system): that bench fell to 7 CPU-minutes, and the TC, ratio, map, trim and model benches took about as much more as in the run before, with the same figures, which is the spread from one run to the next on this machine. The TC bench's R2 sweep, about 45 of a TC run's 66 seconds, is the largest part left.
 
+**Datasheet benches on the self-heating netlist.** The datasheet's configuration took Magic's netlist of the cell with the kit's thermal nodes, where the sign-off takes the one with selft=0 on every NPN, and its loop bench found no operating point at typ. It now names the sign-off's netlist.
+
 **VREF on the way down.** On the hold sweep's way down at typ, 125 C, VREF rises to about 1.35 V near 1.4 V of supply, as the core loses its headroom before HOLD takes over. No row covers the way down.
 
 ## Model
