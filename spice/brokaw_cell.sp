@@ -98,7 +98,7 @@ XMND x1 vref vs vss sg13_hv_nmos w=2u l=1u ng=1 $ W/L 2 pulls the latch out at f
 
 * cascode gate bias
 * kickb sits a VGS above vs, which a delta-VBE leg of its own holds about
-* 0.3 to 0.5 V above VBG from -40 to 125 C, so that is Q1's and Q2's VCB.
+* 0.23 to 0.39 V above VBG from -40 to 125 C, so that is Q1's and Q2's VCB.
 * Two VBEs fed from Q1's copy fell 0.5 V from cold to hot and left the NPNs
 * at the knee at 125 C; a drop fed from Q1's copy would follow VREF and turn
 * the compensation round. The leg needs no current from Q1, so kickb is at
@@ -144,18 +144,18 @@ XMH y hold vdd vdd sg13_hv_pmos w=1u l=5u ng=1 $ about 10 uA against the Y-side 
 * vdd_hold, so a bench can meter it. The devices on pv sit here, since 14 fF
 * of wire to VSS on pv made KICKB jump by 0.2 V on a 1 us supply step.
 * The mirror into hold runs at an eighth of the chain and XMHQ gains it back
-* eightfold, so the detector stays inside its 0.2 uA.
+* eightfold, so the detector draws 0.2 uA at typ (0.36 uA at ff_hot).
 XMHR hr pv vdd_hold vdd sg13_hv_pmos w=2u l=5u ng=1 $ one vs leg unit, the chain's current
-XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb; wider or shorter spreads the release more over temperature
+XMHK hs kickb hr hr sg13_lv_pmos w=10u l=2u ng=1 $ LV VSG is the margin over kickb; at 1 um long it let go under 2.0 V at ff_hot, 125 C
 XMHC hn vbg hs vdd sg13_hv_pmos w=1u l=1u ng=1 $ cascode, keeps the LV device's VSD near 1 V
-XMHD hn hn vss vss sg13_hv_nmos w=8u l=4u ng=1 $ chain current into a mirror, eight XMHO widths
+XMHD hn hn vss vss sg13_hv_nmos w=8u l=4u ng=1 $ chain current into a mirror, eight XMHO widths; ratios by width, since 1u/32u against 1u/4u moved the release to 3.2 V
 XMHO hm hn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ an eighth of the chain
 XMHO2 hw hn vss vss sg13_hv_nmos w=4u l=4u ng=1 $ four more eighths once released, for hysteresis
 XMHT hm hold hw vss sg13_hv_nmos w=1u l=1u ng=1 $ switch, on while hold is high
-XMHP hm hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input
+XMHP hm hm vdd_hold vdd sg13_hv_pmos w=1u l=4u ng=1 $ mirror input, XMHO's length
 XMHQ hold hm vdd_hold vdd sg13_hv_pmos w=8u l=4u ng=1 $ eight XMHP widths, the chain's current into hold
 XMHL hl pv vdd_hold vdd sg13_hv_pmos w=0.5u l=7.5u ng=1 $ a sixth of XMHR's W/L
-XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input
+XMHM hl hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ mirror input, as XMHD's unit
 XMHN2 hold hl vss vss sg13_hv_nmos w=1u l=4u ng=1 $ the sixth out of hold
 
 .ends brokaw_cell
