@@ -17,9 +17,32 @@ Xfix sup vref iout fixture r2code=16 r4code=8 range=0 edge=1
 * without a 1 Tohm shunt on every node and a 0.2 us step limit.
 option rshunt=1e12
 save v(vref) v(xfix.xbench.xcore.xstartup.kick)
++ v(xfix.xbench.xcore.vbg) v(xfix.xbench.xcore.e1) v(xfix.xbench.xcore.e2)
++ v(xfix.xbench.xcore.xcell.c1) v(xfix.xbench.xcore.xcell.c2)
++ v(xfix.xbench.xcore.xcell.qvc) v(xfix.xbench.xcore.xcell.ev)
++ v(xfix.xbench.xcore.xcell.nv) v(xfix.xbench.xcore.xstartup.qc)
 tran 1u 2.5m 0 0.2u uic
 meas tran slow_vref_v avg v(vref) from=2.45m to=2.5m
 meas tran slow_kick_v max v(xfix.xbench.xcore.xstartup.kick) from=2.45m to=2.5m
+
+* NPN collector-emitter voltages on the slow ramp
+* The ground dummies sit at zero; QVA and QC are diodes.
+let vce_q1 = v(xfix.xbench.xcore.xcell.c1) - v(xfix.xbench.xcore.e1)
+let vce_q2 = v(xfix.xbench.xcore.xcell.c2) - v(xfix.xbench.xcore.e2)
+let vce_dummy = v(xfix.xbench.xcore.xcell.c1) - v(xfix.xbench.xcore.vbg)
+let vce_qvb = v(xfix.xbench.xcore.xcell.qvc) - v(xfix.xbench.xcore.xcell.ev)
+let vce_qva = v(xfix.xbench.xcore.xcell.nv)
+let vce_qc = v(xfix.xbench.xcore.xstartup.qc)
+meas tran slow_q1_vce_v max vce_q1
+meas tran slow_q2_vce_v max vce_q2
+meas tran slow_dummy_vce_v max vce_dummy
+meas tran slow_qvb_vce_v max vce_qvb
+meas tran slow_qva_vce_v max vce_qva
+meas tran slow_qc_vce_v max vce_qc
+let slow_core_vce_v = max(max(slow_q1_vce_v, slow_q2_vce_v), slow_dummy_vce_v)
+let slow_leg_vce_v = max(max(slow_qvb_vce_v, slow_qva_vce_v), slow_qc_vce_v)
+let slow_npn_vce_v = max(slow_core_vce_v, slow_leg_vce_v)
+print slow_npn_vce_v
 
 alterparam slow=0
 reset

@@ -6,7 +6,8 @@ calculation only (R1 to R8). A second reading of the plan added two cases on
 the benches (C1, C2), which we checked by simulation. The revision after the
 first cut was reviewed again (R9 to R15), and the revision after the drawn
 core a third time (R16 to R27), and the revision with the bias leg off Y a
-fourth time (R28 to R34). The table gives each
+fourth time (R28 to R34). R35 comes from a check of the fifth revision's
+power-up. The table gives each
 failing case, its severity, the fix and the test or run that covers it. Where
 a figure is quoted it comes from the schematic in the sign-off run named in the
 README.
@@ -310,3 +311,9 @@ README.
      - moderate
      - Belongs to the noise work, not built yet.
      - signoff/pending
+   * - R35
+     - NPN VCE reached 1.8 V with Q1 and Q2 off at power-up, and 1.52 V at
+       QVB on supply steps, past the 1.4 V BVCEO.
+     - serious
+     - Clamps on c1 and c2 while VBG is low; longer MNVC.
+     - npn_vce_startup, npn_vce_line, npn_vce_slow

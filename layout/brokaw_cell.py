@@ -7,6 +7,7 @@ import sys
 import gdstk
 
 from brokaw_array import NPN_PITCH, SPINES, kit_npn, leg_npns, npn_array
+from brokaw_clamps import collector_clamps
 from brokaw_hold import hold_detector, hold_feeds
 from brokaw_parts import MIN_TRACK, PAD, STUB, TRACK_PITCH, VIA, Drawing, Mos, microns, tap
 from drawing import METAL1, METAL2, METAL5, NWELL, THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, kit_pcell
@@ -24,6 +25,7 @@ COLLECTOR_CASCODE = {"w": "4u", "l": "1u", "ng": "1"}
 BIAS_NMOS = {"w": "2u", "l": "4u", "ng": "1"}
 LATCH_BREAKER = {"w": "2u", "l": "1u", "ng": "1"}
 LEG_NMOS = {"w": "1.6u", "l": "1u", "ng": "1"}
+VCE_CASCODE = {"w": "0.5u", "l": "10u", "ng": "1"}
 LEG_MIRROR = {"w": "2u", "l": "5u", "ng": "1"}
 HOLD = {"w": "1u", "l": "5u", "ng": "1"}
 COMPENSATION = {"w": "36.5u", "l": "36.5u"}
@@ -90,6 +92,7 @@ def build(out_folder):
     bias = kit_pcell(library, "nmosHV", BIAS_NMOS, f"{CELL}_bias", folder)
     breaker = kit_pcell(library, "nmosHV", LATCH_BREAKER, f"{CELL}_latch_breaker", folder)
     leg_nmos = kit_pcell(library, "nmosHV", LEG_NMOS, f"{CELL}_leg_nmos", folder)
+    vce_cascode = kit_pcell(library, "nmosHV", VCE_CASCODE, f"{CELL}_vce_cascode", folder)
     leg_mirror = kit_pcell(library, "pmosHV", LEG_MIRROR, f"{CELL}_leg_mirror", folder)
     hold = kit_pcell(library, "pmosHV", HOLD, f"{CELL}_hold", folder)
     compensation = kit_pcell(library, "cmim", COMPENSATION, f"{CELL}_compensation", folder)
@@ -139,7 +142,7 @@ def build(out_folder):
         device.terminal("right", "B", drain, True)
 
     # MNVC right of the array, its source straight down to QVB on Metal3
-    device = Mos(d, leg_nmos, LEG_NMOS, inner[2] + ring + 1.05, y_m)
+    device = Mos(d, vce_cascode, VCE_CASCODE, inner[2] + ring + 1.05, y_m)
     d.via(device.left, y_m + 0.3, 1, 3)
     d.riser("qvc", device.left, ["D"], ends=[y_m + 0.3])
     device.gate("B", "kickb", True)
@@ -240,6 +243,9 @@ def build(out_folder):
     for net, x in rc_ends.items():
         d.via(x, rc_y + 0.28, 1, 3)
         d.riser(net, x, ["C"], ends=[rc_y + 0.28])
+
+    # Collector clamps right of MNVC, their detector above them, VDD from the resistor's riser
+    collector_clamps(d, library, folder, nmos_end, y_m, inner, ring, SPINES["vbg"], rc_ends["vdd"])
 
     # Delta-VBE leg NPNs below the array
     qy = inner[1] - ring - 4.6

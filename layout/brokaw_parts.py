@@ -111,8 +111,8 @@ class Mos:
         x = self.left if side == "left" else self.right
         self.drawing.stub(channel, net, x, self.y + (self.w if up else 0.0) + (-0.1 if up else 0.1))
 
-    def gate(self, channel, net, up):
-        """Poly head with one contact beyond the active area, then a stub."""
+    def head(self, up):
+        """Poly head with one contact beyond the active area; returns the contact's y."""
         d, g = self.drawing, self.gate_x
         if up:
             edge, sign = self.y + self.w, 1
@@ -121,7 +121,11 @@ class Mos:
         d.rect(GATPOLY, g - 0.25, edge, g + 0.25, edge + sign * 0.43)
         d.rect(CONT, g - 0.08, edge + sign * 0.2, g + 0.08, edge + sign * 0.36)
         d.rect(METAL1, g - 0.14, edge + sign * 0.15, g + 0.14, edge + sign * 0.41)
-        d.stub(channel, net, g, edge + sign * 0.28, STUB)
+        return edge + sign * 0.28
+
+    def gate(self, channel, net, up):
+        """Poly head, then a stub to the net's track."""
+        self.drawing.stub(channel, net, self.gate_x, self.head(up), STUB)
 
 
 def tap(d, x0, y0, x1, y1, p_type):

@@ -40,6 +40,29 @@ XD16 vss vss vss vss npn13G2 Nx=1 selft=0 $ unit dummy
 XMN1 x1 kickb c1 vss sg13_hv_nmos w=4u l=1u ng=1 $ matched to MN5 so that c1 sits at vs
 XMN2 y kickb c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal to Q1's
 
+* collector clamps
+* While Q1 and Q2 are off, at power-up, under HOLD and until VREF is up, MN1
+* and MN2 carry no current, so c1 and c2 rise to within a leakage VGS of
+* kickb, up to 1.9 V, past the npn13G2's 1.4 V BVCEO. While idle is high the
+* clamps draw a few uA through both cascodes, which holds the collectors near
+* vs, and XMIS holds the sense low, so the kick still waits for Q1 alone.
+* idle falls once VBG clears a long HV NMOS's threshold, where Q1 and Q2 take
+* over. XMID watches VBG, the loop side of the VREF/VSNS break, because on
+* VREF the clamps closed a loop of their own through MP10.
+XMIU idle pv vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 $ a fifth of a leg unit, about 20 nA against XMID
+XMIH idle hold vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 $ idle high under HOLD, also before the leg runs
+XMID idle vbg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long, so it lets go only once the NPNs conduct
+XMRP run idle vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ weak, so run rises slowly and c1 does not jump as the clamps let go
+XMRN run idle vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ inverter
+XMIS sense idle vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ outruns the clamp current's copy on the sense
+* Each clamp sits in a well on its own source; on VDD's well the body effect
+* let Q1 reach 1.48 V hot. c2's half unit more pulls Y down once HOLD lets go.
+XMCL1a vss run c1 c1 sg13_hv_pmos w=0.3u l=1u ng=1 $ small gate, so run's swing couples little into c1
+XMCL1b vss run c1 c1 sg13_hv_pmos w=0.3u l=1u ng=1 $ as XMCL1a
+XMCL2a vss run c2 c2 sg13_hv_pmos w=0.3u l=1u ng=1 $ as XMCL1a
+XMCL2b vss run c2 c2 sg13_hv_pmos w=0.3u l=1u ng=1 $ as XMCL1a
+XMCL2c vss run c2 c2 sg13_hv_pmos w=0.3u l=2u ng=1 $ half a unit; a whole one overshot VREF on the ramp at ff_hot
+
 * core mirror
 XMP1 a1 x1 vdd vdd sg13_lv_pmos w=2u l=10u ng=1 $ 20 um2 for 0.5 mV threshold sigma
 XMP2 x1 vcp a1 vdd sg13_hv_pmos w=4u l=1u ng=1 $ weak inversion, small saturation voltage
@@ -113,7 +136,7 @@ XMVB2 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMVB3 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMVB4 kickb pv vdd vdd sg13_hv_pmos w=2u l=5u ng=1 $ as XMVB1
 XMN5 kickb kickb vs vss sg13_hv_nmos w=1.6u l=1u ng=1 $ XMN1's current density, so c1 and c2 sit near vs
-XMNVC pv kickb qvc vss sg13_hv_nmos w=1.6u l=1u ng=1 $ holds QVB's VCE near 1.3 V, off the Early slope
+XMNVC pv kickb qvc vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long, so QVB's VCE sits near 1.1 V; at 1.6/1 um it reached 1.52 V on a supply step
 XQVBA qvc nv ev vss npn13G2 Nx=1 selft=0 $ eight units at a quarter of QVA's current, delta-VBE VT ln 32
 XQVBB qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA
 XQVBC qvc nv ev vss npn13G2 Nx=1 selft=0 $ as XQVBA

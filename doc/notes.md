@@ -181,6 +181,26 @@ Figures here are from `signoff sim signoff/fulcra.toml BENCH --corner CORNER --s
 
 **VREF on the way down.** On the hold sweep's way down at typ, 125 C, VREF rises to about 1.35 V near 1.4 V of supply, as the core loses its headroom before HOLD takes over. No row covers the way down.
 
+## Sixth revision: collector clamps
+
+Figures here are from `signoff sim signoff/fulcra.toml BENCH --corner CORNER --at temp=T --schematic`, run by hand on 2026-12-27, unless an entry says extracted or names the sign-off run.
+
+**NPN collector-emitter voltage past breakdown.** The npn13G2's BVCEO is 1.4 V at least. On the start-up bench's 10 us ramp Q1 reached 1.82 V at typ, 125 C (extracted cell, at commit 2ab1f73), and on the line bench's 1 us steps QVB reached 1.52 V at ss_cold, 125 C. No bench read a VCE while the supply moved, so the start-up and line benches now print the largest VCE of every NPN and own rows hold it to 1.4 V at both temperature ends. While Q1 and Q2 carry no current, under HOLD, before HOLD and until the core takes over, MN1 and MN2 carry none either, so c1 and c2 float up to within a leakage VGS of KICKB, 1.7 to 1.9 V, with e1 and e2 at 0 V. After HOLD let go, VREF's rise also pushed c2 up through the 2 pF compensation capacitor before Q2 could hold it. On a supply step KICKB moves with VDD and MNVC passed it to QVB's collector, which sat near 1.3 to 1.38 V.
+
+The fix kept has two parts. Five small HV PMOS clamps, two on c1 and two and a half on c2, each in a well on its own source, pull c1 and c2 toward VSS through the cascodes while a node idle is high. idle is high under HOLD and while VBG is under a long HV NMOS's threshold, which falls with temperature as the NPNs' VBE does, so it lets go near where Q1 and Q2 take over. XMIS holds the sense low while idle is high, so the kick still waits for Q1's own current. MNVC is 0.5/10 um instead of 1.6/1 um, which lowers QVB's collector by about 0.25 V. On the schematic the largest VCE is then 1.17 to 1.31 V on the 10 us ramp, 1.06 to 1.27 V on the 2 ms ramp and 1.01 to 1.19 V over the line steps, at the three corners and both temperature ends, and VREF's peak is its final value but at ff_hot, -40 C, where it is 1.217 V. The line step now moves VREF by 15 to 38 mV, where it moved 60 to 150 mV on the extracted core before.
+
+The attempts on the way, each run at the three corners and both temperature ends:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | PMOS clamps from c1 and c2 to their emitters, gate on VREF | Q1 and Q2 under 1.3 V hot; at ss_cold, -40 C Q1 1.51 V, since the kick holds VREF at 0.65 V in the cold, under the clamps' threshold |
+| 2 | clamps gated by hold, and clamps gated by the sense on c2 or on both collectors | with c2's alone VREF peaked at up to 1.90 V, since it pulled Y down hard once HOLD let go; with equal clamps on both the start stuck at 0.65 to 0.70 V at typ and ss_cold, -40 C, Y balanced between them; either way Q1 reached 1.6 to 1.9 V hot just after HOLD let go |
+| 3 | hold- and VREF-gated clamps into the emitters, and the KICKB kick limited by a diode in the start-up | Q2 1.41 V at ss_cold, -40 C: the kick came back after HOLD let go, lifted VREF and with it c2, and Y stalled at VDD for 6 us |
+| 4 | clamps from a VREF detector and an inverter, drains on the emitters | in the cold the emitters sat above VBG less a VBE when the clamps let go, so Q1 could not take over and c1 rose 0.3 V in 50 ns (1.55 V); clamps of 1 x 4 um coupled run's 3 V swing into c1 and took Q1 to 2.66 V hot |
+| 5 | as 4, drains on VSS, small gates, a weak inverter pull-up | every case under 1.39 V, but the clamps' current reached the sense, so the kick let go under HOLD and the operating-point map counted HOLD's rest as an equilibrium with the kick released (3 at typ and ss_cold, -40 C, 3.0 V); on VREF the detector closed a loop of its own through MP10, and the map at ss_cold and ff_hot, -40 C, 3.6 V had not finished after 30 minutes |
+
+The kept circuit is attempt 5 with XMIS on the sense and the detector's gate on VBG, on the loop side of the VREF/VSNS break, and the map shows one released state everywhere again. Three changes were tried on the way and not kept, since the figures were the same without them once the clamps were final: the KICKB kick limit of attempt 3, a four times wider VBG kick follower, and clamps from hold into the emitters beside the detector's. Clamps with their wells on VDD let Q1 reach 1.48 V hot from the body effect.
+
 ## Model
 
 The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
