@@ -14,7 +14,7 @@ VBG_SENSE = [("nmosHV", "0.5u", "10u", "vss", "vbg", "idle")]
 INVERTERS = [("nmosHV", "0.5u", "1u", "sense", "idle", "vss"),
              ("nmosHV", "0.3u", "1u", "vss", "idle", "run")]
 DETECTOR = [("pmosHV", "0.5u", "5u", "vdd", "pv", "idle"),
-            ("pmosHV", "0.5u", "2u", "idle", "hold", "vdd"), "tap",
+            ("pmosHV", "0.3u", "10u", "idle", "hold", "vdd"), "tap",
             ("pmosHV", "0.3u", "10u", "vdd", "idle", "run")]
 
 # Channel K between the rows, first net lowest; idle on top meets XMRP's gate head

@@ -50,7 +50,7 @@ XMN2 y kickb c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal 
 * over. XMID watches VBG, the loop side of the VREF/VSNS break, because on
 * VREF the clamps closed a loop of their own through MP10.
 XMIU idle pv vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 $ a fifth of a leg unit, about 20 nA against XMID
-XMIH idle hold vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 $ idle high under HOLD, also before the leg runs
+XMIH idle hold vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ idle high under HOLD and before the leg runs; weak, since at 0.5/2 um it kept idle up after Y was free and VREF overshot to 1.31 V
 XMID idle vbg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long, so it lets go only once the NPNs conduct
 XMRP run idle vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ weak, so run rises slowly and c1 does not jump as the clamps let go
 XMRN run idle vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ inverter
