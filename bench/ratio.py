@@ -2,20 +2,21 @@
 
 A power-up at 27 C with RNG low and then high gives the state of each range,
 and for each range DC sweeps from 27 C up to 125 C and down to -40 C start
-from it. Every point of a sweep must be the good state, with VREF within 1.1
-to 1.3 V and the kick released, and the ratio is printed only if all are.
+from it. Every point of a sweep must be the good state, with VREF within the
+project's good window and the kick released, and the ratio is printed only if
+all are. The sweeps run untrimmed (R2 code 16), where a mismatch sample's VREF
+may sit near 1.1 V.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fulcra.bench import POWER_UP, environment, power_up, temperature_sweeps  # noqa: E402
+from fulcra.bench import GOOD_VREF, POWER_UP, environment, power_up, temperature_sweeps  # noqa: E402
 from fulcra.ngspice import NgspiceError  # noqa: E402
 from fulcra.ratio import worst_error_pct  # noqa: E402
 
 TEMPS = list(range(-40, 126, 15))
-GOOD_VREF = (1.1, 1.3)
 # RNG low until 140 us, then high (the fixture's sweep, two states)
 POWERED = "r2code=16 r4code=8 range=0 edge=1 sweep=2 slot=40u start=100u"
 HOLDS = [("low", 140e-6), ("high", 180e-6)]

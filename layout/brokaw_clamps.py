@@ -10,15 +10,20 @@ C2_CLAMPS = ["tap", ("pmosHV", "0.3u", "1u", "c2", "run", "vss"),
              ("pmosHV", "0.3u", "2u", "c2", "run", "vss")]
 VBG_SENSE = [("nmosHV", "0.5u", "10u", "vss", "vbg", "idle")]
 
-# Detector row under channel B: the inverters' NMOS, then XMIU, XMIH and XMRP on a VDD well
-INVERTERS = [("nmosHV", "0.5u", "1u", "sense", "idle", "vss"),
+# Detector row under channel B: XMIS and XMRN, then XMIU, XMIH, XMBP and XMRP
+# on a VDD well, then XMBN and the latch's XMIF and XMIG
+INVERTERS = [("nmosHV", "0.5u", "1u", "sense", "clamping", "vss"),
              ("nmosHV", "0.3u", "1u", "vss", "idle", "run")]
 DETECTOR = [("pmosHV", "0.5u", "5u", "vdd", "pv", "idle"),
             ("pmosHV", "0.3u", "10u", "idle", "hold", "vdd"), "tap",
+            ("pmosHV", "0.3u", "1u", "clamping", "run", "vdd"),
             ("pmosHV", "0.3u", "10u", "vdd", "idle", "run")]
+LATCH = [("nmosHV", "0.3u", "1u", "vss", "run", "clamping"),
+         ("nmosHV", "0.3u", "1u", "idle", "run", "latch"),
+         ("nmosHV", "0.3u", "1u", "latch", "hold", "vss")]
 
 # Channel K between the rows, first net lowest; idle on top meets XMRP's gate head
-CHANNEL = ["run", "vss", "vdd", "idle"]
+CHANNEL = ["latch", "clamping", "run", "vss", "vdd", "idle"]
 ABOVE = {"pv", "hold", "sense"}
 
 # Spacing; GAP keeps two PMOS's pSD 0.31 um apart (pSD.b), and the well rules
@@ -111,7 +116,8 @@ def collector_clamps(d, library, folder, nmos_end, y, inner, ring, vbg_x, vdd_x)
     inverters_x = nmos_end - 0.82 - length
     inverters, _, end = placed(d, library, folder, cells, INVERTERS, inverters_x, y_top)
     detector, end = well(d, library, folder, cells, DETECTOR, end + CLEARANCE, y_top, "vdd", "K", y_top)
-    for device, nets in inverters + detector:
+    latch, _, end = placed(d, library, folder, cells, LATCH, end + CLEARANCE, y_top)
+    for device, nets in inverters + detector + latch:
         wire(d, device, nets, False, strip)
 
     # Supplies and thick oxide

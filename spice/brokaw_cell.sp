@@ -43,18 +43,25 @@ XMN2 y kickb c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal 
 * collector clamps
 * While Q1 and Q2 are off, at power-up, under HOLD and until VREF is up, MN1
 * and MN2 carry no current, so c1 and c2 rise to within a leakage VGS of
-* kickb, up to 1.9 V, past the npn13G2's 1.4 V BVCEO. While idle is high the
+* kickb, up to 1.9 V, past the npn13G2's 1.4 V BVCEO. While run is low the
 * clamps draw a few uA through both cascodes, which holds the collectors near
 * vs, and XMIS holds the sense low, so the kick still waits for Q1 alone.
 * idle falls once VBG clears a long HV NMOS's threshold, where Q1 and Q2 take
 * over. XMID watches VBG, the loop side of the VREF/VSNS break, because on
-* VREF the clamps closed a loop of their own through MP10.
+* VREF the clamps closed a loop of their own through MP10. Once run is up,
+* XMIF and XMIG latch idle low until HOLD comes back: without the latch the
+* kick, which lifts VBG to about a VBE, and XMID's threshold closed a loop
+* through XMIS and the sense, and the kick rang at 2 MHz.
 XMIU idle pv vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 $ a fifth of a leg unit, about 20 nA against XMID
 XMIH idle hold vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ idle high under HOLD and before the leg runs; weak, since at 0.5/2 um it kept idle up after Y was free and VREF overshot to 1.31 V
 XMID idle vbg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long, so it lets go only once the NPNs conduct
 XMRP run idle vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ weak, so run rises slowly and c1 does not jump as the clamps let go
 XMRN run idle vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ inverter
-XMIS sense idle vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ outruns the clamp current's copy on the sense
+XMIF idle run latch vss sg13_hv_nmos w=0.3u l=1u ng=1 $ latch, far above XMIU's 20 nA
+XMIG latch hold vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ opens the latch under HOLD
+XMBP clamping run vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 $ inverter, so XMIS is on or off
+XMBN clamping run vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ as XMBP
+XMIS sense clamping vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ outruns the clamp current's copy on the sense
 * Each clamp sits in a well on its own source; on VDD's well the body effect
 * let Q1 reach 1.48 V hot. c2's half unit more pulls Y down once HOLD lets go.
 XMCL1a vss run c1 c1 sg13_hv_pmos w=0.3u l=1u ng=1 $ small gate, so run's swing couples little into c1

@@ -201,6 +201,23 @@ The attempts on the way, each run at the three corners and both temperature ends
 
 The kept circuit is attempt 5 with XMIS on the sense and the detector's gate on VBG, on the loop side of the VREF/VSNS break, and the map shows one released state everywhere again. Three changes were tried on the way and not kept, since the figures were the same without them once the clamps were final: the KICKB kick limit of attempt 3, a four times wider VBG kick follower, and clamps from hold into the emitters beside the detector's. Clamps with their wells on VDD let Q1 reach 1.48 V hot from the body effect.
 
+**HOLD's pull on idle.** XMIH, the PMOS that holds idle high under HOLD, was first 0.5/2 um, as strong as XMH on Y. While hold rose, XMH let go of Y before XMIH let go of idle, so the clamps and the kick went on pulling Y down after the core had taken over, and VREF peaked at 1.315 V on a 1 us ramp and 1.266 V on a 1 ms ramp at ff, 3.6 V, 125 C with slow passives (extracted, `bench/crossings.toml` ramps at commit b15203a). At 0.3/10 um it lets go first, and on the schematic every ramp's peak is then its final value. On the extracted cell the fast ramps still overshoot: 1.225 V on the 10 us ramp at ff_hot, -40 C and 1.236 V on the 1 us ramp at ff, 3.6 V, 125 C with slow passives, where idle falls about 0.25 us after VBG clears its threshold while VREF rises at 2 V/us. Both are under the 1.32 V design target; before the clamps every peak was the final value.
+
+**Clamps on the extracted cell.** With `brokaw_cell` redrawn (the clamps and their detector right of MNVC, `layout/brokaw_clamps.py`), `signoff sim` by hand at commit 76eacfe on the extracted cell gives the largest VCE at the three corners and both temperature ends: 1.196 to 1.344 V on the 10 us ramp (Q1 at ss_cold, 125 C), 1.19 to 1.31 V on a 1 us ramp and 1.06 to 1.27 V on the 2 ms ramp. Over the line steps, at commit b15203a, it is 1.07 to 1.33 V, QVB's at ss_cold, -40 C. The line step moves VREF by 58 to 143 mV on the extracted cell, about as before; the schematic's 15 to 38 mV does not carry over.
+
+**The map rang at the detector's threshold.** The clean-clone run at commit 76eacfe took 1 hour 3 minutes and about 350 CPU-minutes on 8 cores, and the operating-point map alone 88 CPU-minutes of it. Its sweep crossed XMID's threshold with the kick on: the kick lifts VBG to about a VBE, which at -40 C is where XMID lets go, idle sat near 1 V with XMIS half on, and idle, the sense, the kick and VBG made a loop in which the kick rang at about 2 MHz for 100 us of the sweep. One map at typ, -40 C, 3.0 V took 363 s on the schematic, where the circuit before the clamps took 107 s on the same day. Attempts, each with the map at that point and the ramps at the three corners and both temperature ends:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | hysteresis on idle from run, XMID at 0.5/1.25 um | map 139 s, but Q1 reached 1.63 V on a 1 us ramp at ff_hot, -40 C |
+| 2 | XMIS as a PMOS gated by hold | map 105 s, VCE at most 1.37 V, but the map counted two released states, VREF rising through a near-zero input as HOLD let go |
+| 3 | XMIS driven from run through an inverter | VCE as before, but the map took 350 s: the inverter only sharpened the loop |
+| 4 | as 3, and once run is up XMIF and XMIG latch idle low until HOLD comes back | map 117 s with the same crossings and one released state; ramps as before |
+
+Attempt 4 is kept. On the schematic it meets every start-up, hold, VCE, line and map row at the three corners and both temperature ends (`signoff sim signoff/fulcra.toml startup line hold_sweep startup_hold startup_deadleg opmap function --schematic`, 2362 CPU-seconds, where the map's twelve runs took 757 s). On the extracted cell the largest VCE is 1.19 to 1.31 V on a 1 us ramp and 1.06 to 1.27 V on the 2 ms ramp, and VREF peaks at 1.230 V on the 1 us ramp at ff_hot, 125 C.
+
+**Ratio bench's good-state window.** The same clean-clone run failed iout_ratio: two of 30 mismatch runs gave no value, since the ratio bench took the good state as VREF within 1.1 to 1.3 V, and its sweeps run untrimmed at R2 code 16, where sample 5 sits at 1.12 V at 27 C and 1.10 V at 113 C, smoothly and with the kick released. The new devices moved the draws. The bench now takes the project's good window of 0.9 to 1.5 V, which the TC bench and the power-ups already use.
+
 ## Model
 
 The model bench fits the Verilog-A model from block benches at the sign-off's corner and compares it with the transistors at the trimmed R2 code over -40 to 125 C. The runs below were made by hand with `signoff sim ... model`, on the extracted core.
