@@ -24,39 +24,42 @@ The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's c
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at commit c43a31b, whose `make test` ran `signoff run` on every configuration in `signoff/`. It ended SIGNOFF PASS for `brokaw_cell`, `brokaw_resistors` and `fulcra`. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only, the NPNs with self-heating off as in the schematic). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks, so the sign-off reports each row as "on the schematic". Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-27 at commit ac06be6, whose `make test` ran `signoff run` on every configuration in `signoff/`. It ended SIGNOFF PASS for `brokaw_cell`, `brokaw_resistors` and `fulcra`. `brokaw_cell` and `brokaw_resistors` are drawn and every row simulates their extracted netlists (capacitance only, the NPNs with self-heating off as in the schematic). `startup`, `v_to_i` and `output_mirror` are schematic, with estimated wire loads on the nets between blocks, so the sign-off reports each row as "on the schematic". Mismatch rows use 30 fixed-seed samples at typ (10 at each corner for the ratio).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, VREF at mid-codes | 1.176 to 1.224 V | 1.1852 V | typ | met |
 | function_corners, VREF after trim | at most 5 mV | 2.59 mV | ff_hot, 27 C | met |
 | vref_tc, box TC after trim | at most 60 ppm/C | 11.08 ppm/C | typ | met |
-| vref_spread, with mismatch | at most 18 mV | 3.48 mV | typ sample 1 | met |
-| vref_tc_mismatch (stretch) | at most 60 ppm/C | 22.0 ppm/C | typ sample 22 | met |
+| vref_spread, with mismatch | at most 18 mV | 3.71 mV | typ sample 18 | met |
+| vref_tc_mismatch (stretch) | at most 60 ppm/C | 22.5 ppm/C | typ sample 19 | met |
 | psrr at 10 kHz | at least 40 dB | 55.2 dB | ss_cold | met |
 | psrr_stretch | at least 55 dB | 55.2 dB | ss_cold | met |
 | iout_low after trim | at most 3% | 0.99% | ss_cold, 27 C | met |
 | iout_high after trim | at most 3% | 0.99% | ss_cold, 27 C | met |
-| iout_ratio, with mismatch | at most 2% | 0.62% | ss_cold sample 9 | met |
-| startup, settled to 1% | at most 500 us | 43.5 us | ss_cold, -40 C | met |
+| iout_ratio, with mismatch | at most 2% | 0.42% | ss_cold sample 8 | met |
+| startup, settled to 1% | at most 500 us | 30.3 us | ss_cold, -40 C | met |
 | brokaw_stability | at least 45 deg | 90.2 deg | ff_hot | met |
 | vtoi_stability | at least 45 deg | 88.1 deg | ff_hot | met |
 | iq | at most 20 uA | 14.0 uA | typ | met |
-| model_agreement, Verilog-A model against the transistors | at most 2 mV | 0.14 mV | ff_hot | met |
+| model_agreement, Verilog-A model against the transistors | at most 2 mV | 0.13 mV | ff_hot | met |
 
-vref_tc at each corner: 11.08 ppm/C at typ, 10.08 at ss_cold and 9.71 at ff_hot. PSRR at 10 kHz: 59.3 dB at typ, 55.2 at ss_cold and 64.1 at ff_hot.
+vref_tc at each corner: 11.08 ppm/C at typ, 10.08 at ss_cold and 9.70 at ff_hot. PSRR at 10 kHz: 59.5 dB at typ, 55.2 at ss_cold and 64.8 at ff_hot.
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| startup_peak, VREF's largest value on the 10 us ramp | at most 1.32 V | 1.192 V, VREF's final value | ss_cold, -40 C | met |
-| hold_release, supply at which HOLD lets go on a 1 ms sweep | at most 2.9 V | 2.838 V | ss_cold, -40 C | met |
-| hold_hysteresis, release less take-over | at least 0.1 V | 0.283 V | ff_hot, -40 C | met |
-| hold_early, HOLD's gate while the supply rises from 1.2 to 2.0 V | at most 0.5 V | 0.106 V | ff_hot, -40 C | met |
-| npn_vcb_low and npn_vcb_high, Q1's and Q2's VCB | 0.2 to 0.6 V | 0.234 to 0.387 V | ff_hot, -40 C and ss_cold, 125 C | met |
-| brokaw_dc_return, the opened loop's signed return ratio at 0.01 Hz | at least 1000 | 2493 | ff_hot | met |
-| line_recovery, VREF within 1 mV after a 1 us step 3.0 to 3.6 V and back | at most 50 us | 7.0 us | ss_cold | met |
+| startup_peak, VREF's largest value on the 10 us ramp | at most 1.32 V | 1.223 V, 39 mV over its final value | ff_hot, -40 C | met |
+| npn_vce_startup, any NPN's largest VCE on the 10 us ramp | at most 1.4 V | 1.344 V, Q1 | ss_cold, 125 C | met |
+| npn_vce_line, any NPN's largest VCE over the 1 us steps 3.0 to 3.6 V and back | at most 1.4 V | 1.334 V, QVB | ss_cold, -40 C | met |
+| npn_vce_slow, any NPN's largest VCE on the 2 ms ramp | at most 1.4 V | 1.270 V | ss_cold, 125 C | met |
+| hold_release, supply at which HOLD lets go on a 1 ms sweep | at most 2.9 V | 2.844 V | ss_cold, -40 C | met |
+| hold_hysteresis, release less take-over | at least 0.1 V | 0.297 V | ff_hot, -40 C | met |
+| hold_early, HOLD's gate while the supply rises from 1.2 to 2.0 V | at most 0.5 V | 0.180 V | ff_hot, -40 C | met |
+| npn_vcb_low and npn_vcb_high, Q1's and Q2's VCB | 0.2 to 0.6 V | 0.234 to 0.383 V | ff_hot, -40 C and ss_cold, 125 C | met |
+| brokaw_dc_return, the opened loop's signed return ratio at 0.01 Hz | at least 1000 | 2492 | ff_hot | met |
+| line_recovery, VREF within 1 mV after a 1 us step 3.0 to 3.6 V and back | at most 50 us | 7.1 us | ss_cold | met |
 | r2_reach_above, VREF at R2 code 0 | at least 105.5 mV above 1.200 V | 107.6 mV | ff_hot | met |
 | r2_reach_below, VREF at R2 code 31 | at least 123.1 mV below 1.200 V | 125.7 mV | ss_cold | met |
 | r4_reach_above, IOUT at R4 code 15 | at least 4.4% above 2 uA | 6.19% | ss_cold | met |
@@ -71,15 +74,15 @@ HOLD's release and take-over levels on the 1 ms sweep:
 
 | Corner | Release, -40 C | Take-over, -40 C | Release, 125 C | Take-over, 125 C |
 |---|---|---|---|---|
-| typ | 2.691 V | 2.342 V | 2.488 V | 1.607 V |
-| ss_cold | 2.838 V | 2.413 V | 2.666 V | 2.028 V |
-| ff_hot | 2.535 V | 2.252 V | 2.191 V | 1.339 V |
+| typ | 2.695 V | 2.331 V | 2.488 V | 1.590 V |
+| ss_cold | 2.844 V | 2.400 V | 2.664 V | 2.010 V |
+| ff_hot | 2.539 V | 2.242 V | 2.194 V | 1.331 V |
 
-Q1's and Q2's VCB at -40 and 125 C: 0.26 and 0.35 V at typ, 0.27 and 0.39 V at ss_cold, 0.23 and 0.30 V at ff_hot. The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 146 to 222 kHz, with 68 to 116 dB of loop gain at DC, and c2 moves 0.13 to 0.14 V per volt of VREF at the crossing. KICKB follows VDD by 12 to 27 mV/V at 10 kHz, against an aim of 1 mV/V, and a 1 us supply step moves VREF by 60 to 150 mV for a few microseconds, against an aim of 30 mV. The start-up draws 0.23 uA asleep and the hold detector 0.19 uA at typ. The AC benches take their operating point from a power-up with 49 nets held at its end through 1e15 H, and fail any run whose operating point needed ngspice's transient fallback.
+Q1's and Q2's VCB at -40 and 125 C: 0.26 and 0.35 V at typ, 0.27 and 0.38 V at ss_cold, 0.23 and 0.30 V at ff_hot. The DC return limit of 1000 keeps the collector currents' error from finite loop gain under about 0.2 mV of VREF. The reach limits follow the trim rule: four sigma of the untrimmed spread and its mean shift plus one step for R2, half of the 4.6% IOUT mismatch span plus one step for R4. In the same run the Brokaw loop crosses 0 dB once at every corner, at 145 to 221 kHz, with 68 to 116 dB of loop gain at DC, and c2 moves 0.14 V per volt of VREF at the crossing. KICKB follows VDD by 12 to 27 mV/V at 10 kHz, against an aim of 1 mV/V, and a 1 us supply step moves VREF by 59 to 146 mV for a few microseconds, against an aim of 30 mV. Over the start-up bench's 10 us ramp the largest NPN VCE is 1.20 to 1.34 V at the three corners and both temperature ends, over the 1 us line steps 1.08 to 1.33 V and on the 2 ms ramp 1.06 to 1.27 V. The start-up draws 0.23 uA asleep and the hold detector 0.19 uA at typ. The AC benches take their operating point from a power-up with 49 nets held at its end through 1e15 H, and fail any run whose operating point needed ngspice's transient fallback.
 
-The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 14615 um2 with the hold detector and eight QVB units, wiring capacitance of Y to nets other than VDD 10.3 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). All five planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start; the bias leg's gate put back on Y fails the DC return row; the hold's default pull left out fails the early-hold row at -40 C; R2 trim bits 0 and 1 swapped at the top level fail the model row, which no transistor row sees.
+The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configurations: `signoff/brokaw_cell.toml` (area 14615 um2 with the hold detector, the collector clamps and eight QVB units, wiring capacitance of Y to nets other than VDD 10.3 fF against the 150 fF budget, wiring only) and `signoff/brokaw_resistors.toml` (area 9901 um2, divider gain and R2 step rows met at every corner). All five planted faults are caught: a Q1 collector dummy drawn on VSS fails LVS; a misnamed start-up inverter net fails the held-zero start; the bias leg's gate put back on Y fails the DC return row; the hold's default pull left out fails the early-hold row at -40 C; R2 trim bits 0 and 1 swapped at the top level fail the model row, which no transistor row sees.
 
-The crossing table in `doc/notes.md` gives every bench of `make crossings` at the six crossings on the extracted core, run by hand at ce70af8: every row is met there too, with VCB of 0.225 V or more, a DC return ratio of 2508 or more and VREF's peak within 3 mV of its final value on the 1 us, 10 us, 1 ms and 3 ms ramps. With mismatch the hold's release at ss_cold, -40 C spreads by 54 mV rms about 2.85 V, and one of 30 schematic samples let go only at 3.03 V, above the 3.0 V supply (`signoff/pending`, hold_release_mismatch). Every open item is in `signoff/pending`.
+The crossing table in `doc/notes.md` gives every bench of `make crossings` at the six crossings on the extracted core, run by hand at ac06be6: every row is met there too, with VCB of 0.225 V or more, a DC return ratio of 2508 or more, the largest NPN VCE at 1.34 V or less on every ramp and line step, and VREF's peak 53 mV over its final value on the 1 us ramp at ff, 3.6 V, 125 C with slow passives, the largest overshoot. With mismatch the hold's release at ss_cold, -40 C spreads by 54 mV rms about 2.85 V, and one of 30 schematic samples let go only at 3.03 V, above the 3.0 V supply (`signoff/pending`, hold_release_mismatch). Every open item is in `signoff/pending`.
 
 The datasheet (`doc/datasheet.md`) was made from the c43a31b run by `make datasheet RUN=...` at commit 443c0a8, after the run, with its own curve benches on the same extracted core, and now shows the hold sweep with its release and take-over levels. That commit and the ones after it change only the datasheet's configuration (it now takes the sign-off's netlist of the cell, with the NPNs' self-heating off, and says the hold sweep's own supply in a row), documents and the pending list (ci_time added, datasheet removed); CI runs none of them. On the model, `make yield` (`doc/yield.md`) is still that of the third revision's run at 1b393ab and was not rerun.
 
@@ -104,7 +107,7 @@ make datasheet RUN=build/signoff/fulcra    # doc/datasheet.md and its plots, fro
 
 `make model` runs the model bench: block benches at the corner (an npn13G2 unit at two currents over temperature, one LV PMOS unit's gate current, `brokaw_resistors` at seven R2 codes and `v_to_i` at every R4 code), the fit, OpenVAF, and the comparison with the transistors. The model card lands in `build/model/CORNER/spec/model/CORNER/fulcra_model.lib`; instance the model as `N1 vdd vss vref iout rng r2_trim0 ... r4_trim3 fulcra_model` after loading `openvaf/fulcra.osdi` from the same folder with ngspice's `osdi` command. `make yield` and `make datasheet` read a finished `signoff run signoff/fulcra.toml` (RUN), and the datasheet also runs its own curve benches (`bench/datasheet.toml`, about 10 CPU-minutes) and names the run and commit that it comes from.
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone with an empty HOME took 19 minutes 51 seconds of wall time and 116 CPU-minutes (6851 s user and 93 s system) at commit c43a31b, the run of the tables above. A first clean-clone run at b4a571e gave the same verdicts and the same figures (values.csv equal but for the kick's leakage in the slow start, at 1e-10 V) in 20 minutes 20 seconds and 114 CPU-minutes (6774 s user and 82 s system); c43a31b puts the supply-hold start bench back on ngspice's default solver, which took that bench from 17 to 7 CPU-minutes, but the whole run did not get shorter, since the other benches' CPU time moved by as much from one run to the next. That is over the 100 CPU-minutes we aim at, which would leave 50 for the three blocks still to be drawn and the variant, and under CI's 150 (`signoff/pending`, ci_time). The hold, eight QVB units and the AC benches' power-ups raised it from 94 CPU-minutes at eaebee1; KLU in every configuration and a 0.2 us step in the hold sweep took back about a quarter. A machine with 2 cores would need about 60 minutes.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF, KLayout, Magic and netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` checks for the tools and runs `make test`. On this machine (8 cores) the whole of `.ci/run` from a clean clone with an empty HOME took 46 minutes 52 seconds of wall time and 271 CPU-minutes (16113 s user and 157 s system) at commit ac06be6, the run of the tables above. That is over CI's 150 CPU-minutes and the 100 we aim at, and a machine with 2 cores would need about 140 minutes, over CI's 120 (`signoff/pending`, ci_time). The same configuration took 116 CPU-minutes at c43a31b on an earlier day; on the day of the ac06be6 run the circuit before the collector clamps took 102 s for the TC bench at typ and 107 s for one operating-point map, against 122 s and 117 s with the clamps, so most of the rise is this machine's speed from one day to the next. The TC bench's R2 sweep, 33 runs of 164 s in that run, is the largest part.
 
 ## Layout of the repository
 

@@ -216,6 +216,8 @@ The kept circuit is attempt 5 with XMIS on the sense and the detector's gate on 
 
 Attempt 4 is kept. On the schematic it meets every start-up, hold, VCE, line and map row at the three corners and both temperature ends (`signoff sim signoff/fulcra.toml startup line hold_sweep startup_hold startup_deadleg opmap function --schematic`, 2362 CPU-seconds, where the map's twelve runs took 757 s). On the extracted cell the largest VCE is 1.19 to 1.31 V on a 1 us ramp and 1.06 to 1.27 V on the 2 ms ramp, and VREF peaks at 1.230 V on the 1 us ramp at ff_hot, 125 C.
 
+The clean-clone run at commit ac06be6 ended SIGNOFF PASS for all three configurations in 46 minutes 52 seconds and 271 CPU-minutes on 8 cores, the map's twelve runs taking 1479 s. That is still over CI's 150 CPU-minutes. On the same day the circuit before the clamps took 102 s for the TC bench at typ and 107 s for one map, against 122 s and 117 s with the clamps and the latch, so most of the rise from the 116 CPU-minutes of the c43a31b run is this machine's speed from one day to the next; the TC bench's 33 runs took 164 s each in the CI run, against about 45 s when that figure was taken.
+
 **Ratio bench's good-state window.** The same clean-clone run failed iout_ratio: two of 30 mismatch runs gave no value, since the ratio bench took the good state as VREF within 1.1 to 1.3 V, and its sweeps run untrimmed at R2 code 16, where sample 5 sits at 1.12 V at 27 C and 1.10 V at 113 C, smoothly and with the kick released. The new devices moved the draws. The bench now takes the project's good window of 0.9 to 1.5 V, which the TC bench and the power-ups already use.
 
 ## Model
@@ -235,6 +237,19 @@ The model bench fits the Verilog-A model from block benches at the sign-off's co
 The switch gate current and leakage are the circuit's, and the transistors' rows include them. The mirror's gate current raises VREF at hot by about 0.6 mV at ff_hot, which is part of the vref_tc figure there.
 
 ## Crossing runs
+
+With the collector clamps and their latch, `brokaw_cell` and `brokaw_resistors` extracted, `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-27 at commit ac06be6, every bench of `make crossings` at the six crossings. Every run solved and every row met its limit. The trim runs at 27 C whatever the corner's temperature. The largest VCE is of Q1, Q2, the ring dummies and QVB on the ramps, and of every NPN on the 10 us ramp and the line step. VREF's peak on the 1 us ramp now exceeds its final value by 53 mV at ff, 3.6 V, 125 C with slow passives, and the 10 us and 1 us peaks by 39 mV at ff, 3.6 V, -40 C; before the clamps every peak was within 3 mV of its final value.
+
+| Corner | VREF, VCB | trim error, R2 reach above, below | R4 reach above, below | loop margin, DC return | V-to-I margin | PSRR 10 kHz, KICKB per V | settle | line recovery, excursion | peak 1 us, 10 us, 1 ms, 3 ms | largest VCE 1 us, 10 us, 1 ms, 3 ms, line |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, wcs | 1.192 V, 0.278 V | 0.04 mV, 117.8, 126.5 mV | 6.2, 22.1% | 92.1 deg, 6.4e5 | 89.1 deg | 55.5 dB, 27 mV | 26.0 us | 7.1 us, 146 mV | 1.193, 1.193, 1.192, 1.192 V | 1.262, 1.314, 1.233, 1.232, 1.334 V |
+| ss, 3.0 V, 125 C, wcs | 1.188 V, 0.382 V | 0.59 mV, 117.8, 125.7 mV | 6.2, 22.1% | 91.9 deg, 17160 | 89.4 deg | 56.5 dB, 21 mV | 15.6 us | 6.6 us, 105 mV | 1.188, 1.188, 1.188, 1.188 V | 1.259, 1.344, 1.271, 1.269, 1.272 V |
+| ff, 3.0 V, 125 C, bcs | 1.174 V, 0.291 V | 2.29 mV, 107.6, 136.3 mV | 29.4, 5.1% | 90.3 deg, 2508 | 88.0 deg | 63.5 dB, 13 mV | 11.9 us | 4.6 us, 59 mV | 1.174, 1.174, 1.175, 1.174 V | 1.112, 1.193, 1.067, 1.056, 1.076 V |
+| ff, 3.6 V, -40 C, bcs | 1.184 V, 0.234 V | 2.59 mV, 107.6, 136.8 mV | 29.4, 5.1% | 90.2 deg, 1.8e5 | 87.5 deg | 62.5 dB, 16 mV | 14.7 us | 4.8 us, 81 mV | 1.223, 1.223, 1.184, 1.184 V | 1.313, 1.317, 1.166, 1.166, 1.184 V |
+| ss, 3.0 V, -40 C, bcs | 1.184 V, 0.225 V | 1.88 mV, 107.5, 135.6 mV | 29.5, 5.0% | 90.9 deg, 1.4e5 | 86.3 deg | 62.0 dB, 17 mV | 21.6 us | 4.9 us, 80 mV | 1.184, 1.184, 1.184, 1.184 V | 1.194, 1.194, 1.194, 1.193, 1.178 V |
+| ff, 3.6 V, 125 C, wcs | 1.187 V, 0.393 V | 0.18 mV, 117.9, 126.7 mV | 6.1, 22.1% | 91.4 deg, 3279 | 90.4 deg | 57.7 dB, 19 mV | 13.0 us | 6.6 us, 106 mV | 1.240, 1.187, 1.190, 1.188 V | 1.321, 1.284, 1.138, 1.137, 1.282 V |
+
+The earlier crossing runs of this page follow.
 
 With the supply hold, eight QVB units and the AC benches' powered-state start, `brokaw_cell` and `brokaw_resistors` extracted, `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-26 at commit ce70af8, every bench of `make crossings` at the six crossings. Every run solved and every row met its limit. The trim runs at 27 C whatever the corner's temperature.
 
