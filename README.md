@@ -84,7 +84,7 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS in their own configur
 
 The crossing table in `doc/notes.md` gives every bench of `make crossings` at the six crossings on the extracted core, run by hand at ac06be6: every row is met there too, with VCB of 0.225 V or more, a DC return ratio of 2508 or more, the largest NPN VCE at 1.34 V or less on every ramp and line step, and VREF's peak 53 mV over its final value on the 1 us ramp at ff, 3.6 V, 125 C with slow passives, the largest overshoot. With mismatch the hold's release at ss_cold, -40 C spreads by 54 mV rms about 2.85 V, and one of 30 schematic samples let go only at 3.03 V, above the 3.0 V supply (`signoff/pending`, hold_release_mismatch). Every open item is in `signoff/pending`.
 
-The datasheet (`doc/datasheet.md`) was made from the c43a31b run by `make datasheet RUN=...` at commit 443c0a8, after the run, with its own curve benches on the same extracted core, and now shows the hold sweep with its release and take-over levels. That commit and the ones after it change only the datasheet's configuration (it now takes the sign-off's netlist of the cell, with the NPNs' self-heating off, and says the hold sweep's own supply in a row), documents and the pending list (ci_time added, datasheet removed); CI runs none of them. On the model, `make yield` (`doc/yield.md`) is still that of the third revision's run at 1b393ab and was not rerun.
+The datasheet (`doc/datasheet.md`) was made from the ac06be6 run by `make datasheet RUN=...` at commit aa8be94, after the run, with its own curve benches on the same extracted core; aa8be94 changes only documents and the pending list, which CI does not run. On the model, `make yield` (`doc/yield.md`) is still that of the third revision's run at 1b393ab and was not rerun.
 
 | Brokaw cell | Resistor array |
 |---|---|

@@ -187,7 +187,7 @@ Figures here are from `signoff sim signoff/fulcra.toml BENCH --corner CORNER --a
 
 **NPN collector-emitter voltage past breakdown.** The npn13G2's BVCEO is 1.4 V at least. On the start-up bench's 10 us ramp Q1 reached 1.82 V at typ, 125 C (extracted cell, at commit 2ab1f73), and on the line bench's 1 us steps QVB reached 1.52 V at ss_cold, 125 C. No bench read a VCE while the supply moved, so the start-up and line benches now print the largest VCE of every NPN and own rows hold it to 1.4 V at both temperature ends. While Q1 and Q2 carry no current, under HOLD, before HOLD and until the core takes over, MN1 and MN2 carry none either, so c1 and c2 float up to within a leakage VGS of KICKB, 1.7 to 1.9 V, with e1 and e2 at 0 V. After HOLD let go, VREF's rise also pushed c2 up through the 2 pF compensation capacitor before Q2 could hold it. On a supply step KICKB moves with VDD and MNVC passed it to QVB's collector, which sat near 1.3 to 1.38 V.
 
-The fix kept has two parts. Five small HV PMOS clamps, two on c1 and two and a half on c2, each in a well on its own source, pull c1 and c2 toward VSS through the cascodes while a node idle is high. idle is high under HOLD and while VBG is under a long HV NMOS's threshold, which falls with temperature as the NPNs' VBE does, so it lets go near where Q1 and Q2 take over. XMIS holds the sense low while idle is high, so the kick still waits for Q1's own current. MNVC is 0.5/10 um instead of 1.6/1 um, which lowers QVB's collector by about 0.25 V. On the schematic the largest VCE is then 1.17 to 1.31 V on the 10 us ramp, 1.06 to 1.27 V on the 2 ms ramp and 1.01 to 1.19 V over the line steps, at the three corners and both temperature ends, and VREF's peak is its final value but at ff_hot, -40 C, where it is 1.217 V. The line step now moves VREF by 15 to 38 mV, where it moved 60 to 150 mV on the extracted core before.
+The fix kept has two parts. Five small HV PMOS clamps, two on c1 and two and a half on c2, each in a well on its own source, pull c1 and c2 toward VSS through the cascodes while a node idle is high. idle is high under HOLD and while VBG is under a long HV NMOS's threshold, which falls with temperature as the NPNs' VBE does, so it lets go near where Q1 and Q2 take over. XMIS holds the sense low while the clamps are on, so the kick still waits for Q1's own current (XMIS is now driven through an inverter, and idle is latched low once the clamps let go; see "The map rang at the detector's threshold"). MNVC is 0.5/10 um instead of 1.6/1 um, which lowers QVB's collector by about 0.25 V. On the schematic the largest VCE is then 1.17 to 1.31 V on the 10 us ramp, 1.06 to 1.27 V on the 2 ms ramp and 1.01 to 1.19 V over the line steps, at the three corners and both temperature ends, and VREF's peak is its final value but at ff_hot, -40 C, where it is 1.217 V. The line step now moves VREF by 15 to 38 mV, where it moved 60 to 150 mV on the extracted core before.
 
 The attempts on the way, each run at the three corners and both temperature ends:
 
