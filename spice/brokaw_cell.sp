@@ -51,15 +51,17 @@ XMN2 y kickb c2 vss sg13_hv_nmos w=4u l=1u ng=1 $ as XMN1, keeps Q2's VCB equal 
 * VREF the clamps closed a loop of their own through MP10. Once run is up,
 * XMIF and XMIG latch idle low until HOLD comes back: without the latch the
 * kick, which lifts VBG to about a VBE, and XMID's threshold closed a loop
-* through XMIS and the sense, and the kick rang at 2 MHz.
+* through XMIS and the sense, and the kick rang at about 4.5 MHz. HOLD does
+* not come back on a supply dip to 0.5 or 1 V, so the clamps stay off as the
+* supply returns (bench/dip.sp, signoff/pending dip_recovery).
 XMIU idle pv vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 $ a fifth of a leg unit, about 20 nA against XMID
 XMIH idle hold vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ idle high under HOLD and before the leg runs; weak, since at 0.5/2 um it kept idle up after Y was free and VREF overshot to 1.31 V
 XMID idle vbg vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long, so it lets go only once the NPNs conduct
 XMRP run idle vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ weak, so run rises slowly and c1 does not jump as the clamps let go
 XMRN run idle vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ inverter
-XMIF idle run latch vss sg13_hv_nmos w=0.3u l=1u ng=1 $ latch, far above XMIU's 20 nA
-XMIG latch hold vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ opens the latch under HOLD
-XMBP clamping run vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 $ inverter, so XMIS is on or off
+XMIF idle run latch vss sg13_hv_nmos w=0.3u l=1u ng=1 $ smallest; at full gate drive it sinks microamps, far above XMIU's 20 nA
+XMIG latch hold vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ smallest; in series with XMIF, opens the latch while hold is low
+XMBP clamping run vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 $ smallest; an inverter on run, so XMIS is fully on or off, and it drives XMIS's gate alone
 XMBN clamping run vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ as XMBP
 XMIS sense clamping vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ outruns the clamp current's copy on the sense
 * Each clamp sits in a well on its own source; on VDD's well the body effect

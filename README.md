@@ -20,7 +20,7 @@ FULCRA is a trimmed, amplifier-free Brokaw bandgap on IHP SG13G2. It gives a sen
 
 The Brokaw loop has no op-amp. Q1 (one npn13G2 unit) and Q2 (eight units) carry equal collector currents through a cascoded PMOS mirror, and Q2's collector node (Y) drives only the PMOS driver MP10, whose drain is VREF. The bases sit on the RA/RB tap (VBG), with VREF = VBG (1 + RA/RB) and a gain of 1.150 taken from the kit's VBE over temperature (`make tables`). The V-to-I converter forces VREF across R4, and the output mirror copies that current 1:1 or 1:5 into IOUT.
 
-The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD. The cascode gates (KICKB) sit a VGS above vs, which a delta-VBE leg of its own holds near VBG + 0.3 V at every temperature: QVA (one unit) carries four times the current of QVB (eight units) through a 4:1 PMOS mirror, RV sets the current and RG adds a PTAT drop to QVA's VBE, with 360 of RV's 900 kohm in rppd so that RG/RV falls with temperature and vs stays flat. Q1 and Q2 therefore keep their collector-base voltage between 0.2 and 0.6 V from -40 to 125 C, off the knee where the third revision ran them when hot. The leg takes no current from Q1, so c2 stays still while VREF moves and KICKB is at its level before the core runs. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current (XML1), so Y closes no second loop. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. While the supply rises, HOLD, a small PMOS from VDD to Y, keeps MP10 off, so VREF cannot follow VDD before the core takes hold. Its detector lets go once VDD clears KICKB by an LV PMOS VSG with a copy of the vs leg's current to spare, with hysteresis, and a capacitor and a small sink in the start-up keep HOLD on while every current in the detector is zero. While Q1 and Q2 are off (at power-up, under HOLD and until VBG clears an HV NMOS threshold where they take over) five small PMOS clamps draw a few microamps from their collectors through the cascodes, so c1 and c2 stay near vs instead of floating up towards KICKB, and every NPN keeps its collector-emitter voltage under the npn13G2's 1.4 V BVCEO. The same detector holds the start-up's sense low meanwhile, so the kick still waits for Q1's own current, and once the clamps let go it latches them off until HOLD comes back. The vs leg's QVB sits under a long cascode (MNVC), which keeps its VCE near 1.1 V. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
+The loop is compensated indirectly: 2 pF from VREF into c2, the source of Q2's collector cascode, with no capacitor on Y, so MP10's gate follows VDD. The cascode gates (KICKB) sit a VGS above vs, which a delta-VBE leg of its own holds near VBG + 0.3 V at every temperature: QVA (one unit) carries four times the current of QVB (eight units) through a 4:1 PMOS mirror, RV sets the current and RG adds a PTAT drop to QVA's VBE, with 360 of RV's 900 kohm in rppd so that RG/RV falls with temperature and vs stays flat. Q1 and Q2 therefore keep their collector-base voltage between 0.2 and 0.6 V from -40 to 125 C, off the knee where the third revision ran them when hot. The leg takes no current from Q1, so c2 stays still while VREF moves and KICKB is at its level before the core runs. The bias leg that makes VBP and VCP for the other blocks is a copy of Q1's current (XML1), so Y closes no second loop. The start-up senses Q1's current through a copy from the mirror's diode side (SENSE) and, until Q1 runs, kicks VBG to about a VBE through a clamped follower and lifts the cascode gates (KICKB) and the bias leg's diode node (KICKN). A small NMOS (XMND) pulls the mirror's diode side only when VREF runs far above its value, which removes a second DC state with VREF at the rail. While the supply rises, HOLD, a small PMOS from VDD to Y, keeps MP10 off, so VREF cannot follow VDD before the core takes hold. Its detector lets go once VDD clears KICKB by an LV PMOS VSG with a copy of the vs leg's current to spare, with hysteresis, and a capacitor and a small sink in the start-up keep HOLD on while every current in the detector is zero. While Q1 and Q2 are off (at power-up, under HOLD and until VBG clears an HV NMOS threshold where they take over) five small PMOS clamps draw a few microamps from their collectors through the cascodes, so c1 and c2 stay near vs instead of floating up towards KICKB, and every NPN keeps its collector-emitter voltage under the npn13G2's 1.4 V BVCEO. The same detector holds the start-up's sense low meanwhile, so the kick still waits for Q1's own current, and once the clamps let go it latches them off until HOLD comes back, which a supply dip to 1 V or less does not bring about (`signoff/pending`, dip_recovery). The vs leg's QVB sits under a long cascode (MNVC), which keeps its VCE near 1.1 V. R2's five trim switches are thick-oxide NMOS, which keeps their gate current and leakage off the string when hot. `doc/notes.md` tells how each of these came about.
 
 ## Results
 

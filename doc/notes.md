@@ -205,7 +205,7 @@ The kept circuit is attempt 5 with XMIS on the sense and the detector's gate on 
 
 **Clamps on the extracted cell.** With `brokaw_cell` redrawn (the clamps and their detector right of MNVC, `layout/brokaw_clamps.py`), `signoff sim` by hand at commit 76eacfe on the extracted cell gives the largest VCE at the three corners and both temperature ends: 1.196 to 1.344 V on the 10 us ramp (Q1 at ss_cold, 125 C), 1.19 to 1.31 V on a 1 us ramp and 1.06 to 1.27 V on the 2 ms ramp. Over the line steps, at commit b15203a, it is 1.07 to 1.33 V, QVB's at ss_cold, -40 C. The line step moves VREF by 58 to 143 mV on the extracted cell, about as before; the schematic's 15 to 38 mV does not carry over.
 
-**The map rang at the detector's threshold.** The clean-clone run at commit 76eacfe took 1 hour 3 minutes and about 350 CPU-minutes on 8 cores, and the operating-point map alone 88 CPU-minutes of it. Its sweep crossed XMID's threshold with the kick on: the kick lifts VBG to about a VBE, which at -40 C is where XMID lets go, idle sat near 1 V with XMIS half on, and idle, the sense, the kick and VBG made a loop in which the kick rang at about 2 MHz for 100 us of the sweep. One map at typ, -40 C, 3.0 V took 363 s on the schematic, where the circuit before the clamps took 107 s on the same day. Attempts, each with the map at that point and the ramps at the three corners and both temperature ends:
+**The map rang at the detector's threshold.** The clean-clone run at commit 76eacfe took 1 hour 3 minutes and about 350 CPU-minutes on 8 cores, and the operating-point map alone 88 CPU-minutes of it. Its sweep crossed XMID's threshold with the kick on: the kick lifts VBG to about a VBE, which at -40 C is where XMID lets go, idle sat near 1 V with XMIS half on, and idle, the sense, the kick and VBG made a loop in which the kick rang at about 4.5 MHz (a 0.22 us period) for 100 us of the sweep. One map at typ, -40 C, 3.0 V took 363 s on the schematic, where the circuit before the clamps took 107 s on the same day. Attempts, each with the map at that point and the ramps at the three corners and both temperature ends:
 
 | attempt | change | result |
 |---|---|---|
@@ -217,6 +217,8 @@ The kept circuit is attempt 5 with XMIS on the sense and the detector's gate on 
 Attempt 4 is kept. On the schematic it meets every start-up, hold, VCE, line and map row at the three corners and both temperature ends (`signoff sim signoff/fulcra.toml startup line hold_sweep startup_hold startup_deadleg opmap function --schematic`, 2362 CPU-seconds, where the map's twelve runs took 757 s). On the extracted cell the largest VCE is 1.19 to 1.31 V on a 1 us ramp and 1.06 to 1.27 V on the 2 ms ramp, and VREF peaks at 1.230 V on the 1 us ramp at ff_hot, 125 C.
 
 The clean-clone run at commit ac06be6 ended SIGNOFF PASS for all three configurations in 46 minutes 52 seconds and 271 CPU-minutes on 8 cores, the map's twelve runs taking 1479 s. That is still over CI's 150 CPU-minutes. On the same day the circuit before the clamps took 102 s for the TC bench at typ and 107 s for one map, against 122 s and 117 s with the clamps and the latch, so most of the rise from the 116 CPU-minutes of the c43a31b run is this machine's speed from one day to the next; the TC bench's 33 runs took 164 s each in the CI run, against about 45 s when that figure was taken.
+
+**Supply dips after the latch.** Reading the change again, the latch opens only under HOLD, and nothing had checked that HOLD comes back on a supply dip. `bench/dip.sp` (by hand, extracted, at ac06be6, with the sign-off's three corners at both temperature ends and `signoff sim bench/crossings.toml dip` at the six crossings) powers up, drops the supply to 0.5, 1.0, 1.5 or 2.0 V for 100 us and brings it back in 10 us. On dips to 0.5 and 1.0 V hold stays near the supply instead of going low, the latch holds, the clamps stay off, and on one of the two the largest VCE passes 1.4 V at every corner and temperature end, up to 1.81 V (QVB at ff_hot, 125 C, after a dip to 0.5 V); VREF follows the returning supply to 2.9 to 3.35 V at 125 C after a dip to 0.5 V. Dips to 1.5 and 2.0 V stay at 1.32 V or less, with VREF's peak up to 1.40 V. The same deck at commit 76eacfe, without the latch, kept Q1, Q2 and QVB at 1.34 V or less on every dip at the three corners, with VREF up to 2.35 V; at f2ecdf8, before the clamps, VREF reached 3.34 V and QVB 2.1 V at 125 C. So HOLD's gap on dips is older than the clamps, and the latch adds the VCE. Not mended: it wants a latch that opens on the dip (for instance from VBG through a wider NMOS than XMID, a hysteresis wider than the kick's 40 mV lift of VBG) or a HOLD that comes back on it, with the layout and a clean-clone run; it stands on the pending list as dip_recovery.
 
 **Ratio bench's good-state window.** The same clean-clone run failed iout_ratio: two of 30 mismatch runs gave no value, since the ratio bench took the good state as VREF within 1.1 to 1.3 V, and its sweeps run untrimmed at R2 code 16, where sample 5 sits at 1.12 V at 27 C and 1.10 V at 113 C, smoothly and with the kick released. The new devices moved the draws. The bench now takes the project's good window of 0.9 to 1.5 V, which the TC bench and the power-ups already use.
 
